@@ -1,0 +1,67 @@
+Hescap residue margin at half an LSB through the real phase sequence
+.include include/bench_common.sp
+xsensor exc vg 0 bench_sensor cnom={csens} stray=20p
+
+.param clock_hz=100k clock_delay=0 reset_release=25u start_rise=31u start_fall={31u + 1/clock_hz}
+.param vref_scale=0.9 csens=4.64p
+
+* front end with the trial code from the bench in place of the SAR
+xfront avdd dvdd 0 vref exc vg clk rst_n keep ft6 ft5 ft4 ft3 ft2 ft1 ft0
++ seg6 seg5 seg4 seg3 seg2 seg1 seg0 hescap_analog
+
+* Trial 464 units from 30 us (four segments) and 465 from 40 us (fine bit 0 added), set just after
+* each rising clock edge as the SAR sets them. DVDD logic behind 1 kohm with 5 ns edges.
+vseg_on seg_on_source 0 pwl(0 0 30.002u 0 30.007u {dvdd})
+rseg0 seg_on_source seg0 1k
+rseg1 seg_on_source seg1 1k
+rseg2 seg_on_source seg2 1k
+rseg3 seg_on_source seg3 1k
+vlow low_source 0 0
+rseg4 low_source seg4 1k
+rseg5 low_source seg5 1k
+rseg6 low_source seg6 1k
+vft0 ft0_source 0 pwl(0 0 40.002u 0 40.007u {dvdd})
+rft0 ft0_source ft0 1k
+rft1 low_source ft1 1k
+rft2 low_source ft2 1k
+rft3 low_source ft3 1k
+rft4 low_source ft4 1k
+rft5 low_source ft5 1k
+rft6 low_source ft6 1k
+ckeep keep 0 20f
+
+.control
+set num_threads=1
+
+* fine unit and sensor temperature factor, from the probe copies
+op
+ac lin 1 1meg 1meg
+let cu = imag(-i(vprobe_vg))/(2*pi*1meg)/127
+let sensor_factor = imag(-i(vprobe_sensor_vg))/(2*pi*1meg)/1p
+let nominal = 464 * cu / sensor_factor
+alterparam csens = $&nominal
+reset
+tran 200n 50u
+
+* residues just before each strobe, and the decisions after it
+meas tran outp_keep find v(xfront.outp) at=34.98u
+meas tran outn_keep find v(xfront.outn) at=34.98u
+meas tran outp_reject find v(xfront.outp) at=44.98u
+meas tran outn_reject find v(xfront.outn) at=44.98u
+meas tran keep_first find v(keep) at=39u
+meas tran keep_second find v(keep) at=49u
+let residue_keep_mv = (outn_keep - outp_keep)/2*1e3
+let residue_reject_mv = (outp_reject - outn_reject)/2*1e3
+let decisions_right = (keep_first gt 0.5) * (keep_second lt 0.5)
+let smaller = residue_keep_mv
+if residue_reject_mv < residue_keep_mv
+  let smaller = residue_reject_mv
+end
+* A wrong decision counts as a negative margin whatever the residue
+let residue_margin_mv = smaller
+if decisions_right < 0.5
+  let residue_margin_mv = -abs(smaller)
+end
+print residue_keep_mv residue_reject_mv decisions_right residue_margin_mv
+.endc
+.end

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, and each finding below was worked through a concrete case. The table keeps the failing case, its severity, the fix in the design and the bench or run that covers it. Benches are named as in ``signoff/hescap.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With OUTN fed back to VG the loop gain is positive, VG latches to a rail and every code is 0 or full scale.
+     - fatal
+     - OUTP is fed back through CF and the reset switch. A bit is kept when OUTP <= OUTN (the comparator sees OUTN on its non-inverting input).
+     - ``stability`` (both margins at unity feedback), ``convert``
+   * - 2
+     - "Kept if CREF <= CSENS" truncates. Csens = 300.05 units with 0.5 fC of injection converts to 299 (-1.05 LSB).
+     - fatal
+     - Half-unit rounding capacitor (two units in series) from EXC to VG, so the code is round(Csens/Cu).
+     - ``convert`` test points at n +- 0.05 units
+   * - 3
+     - A binary coarse array puts the mismatch of 812 units on the step from code 3 to 4, and the fine overlap fails in most seeds.
+     - fatal
+     - Seven equal 116-unit segments behind a thermometer decoder in the SAR.
+     - ``range`` (fine_overlap, 30 samples at every corner)
+   * - 4
+     - EXC and the plates returned on the strobe edge and moved the OTA outputs while the latch decided.
+     - serious
+     - Evaluate ends from the latch-ready signal, with a fallback delay in the phase generator.
+     - ``margin`` through the real phase sequence, ``phase_gen``
+   * - 5
+     - With 60 dB, T = 2 at 40 pF on VG and the half-LSB residue fell under Verr.
+     - serious
+     - At least 74 dB of differential gain at every corner, CMFB error in Verr, CF checked with T.
+     - ``margin`` (residue_margin), ``stability`` prints dc_gain_db
+   * - 6
+     - An uncharged switched-capacitor CMFB leaves 0.9 LSB at the first conversion after start-up.
+     - serious
+     - CMFB capacitors are preset while RST_N is low.
+     - ``convert``, whose every conversion follows a supply ramp and a release of RST_N
+   * - 7
+     - VREF on the non-inverting input follows the EXC edge, and OUTP starts evaluate from its limit.
+     - serious
+     - VREFF from an rppd and cap_cmim filter feeds the non-inverting input and the CMFB target.
+     - ``convert_200k``, ``convert`` at ss_cold, ``stability`` prints tau_eval_us
+   * - 8
+     - A systematic coarse-step error of 0.1 unit with truncation gives -1.1 LSB at 8.0 pF.
+     - serious
+     - Code-error budget of 0.5 LSB rounding, 0.15 LSB threshold and 0.3 LSB gain.
+     - ``convert`` with points on coarse codes 6 and 7
+   * - 9
+     - 186 whole conversions would take 47 minutes of CI.
+     - serious
+     - The 30-sample rows are short front-end runs. Every bench's CPU time is tabled.
+     - CPU table in the design notes, CI log
+   * - 10
+     - The mid-scale DNL bound was quoted as 0.095 LSB instead of 3 sqrt(127) sigma = 0.134 LSB.
+     - minor
+     - Corrected.
+     - ``dnl``
+   * - 11
+     - The block budgets add to 0.47 mW, above a 0.45 mW target.
+     - minor
+     - The target is set at the block sum, against the 0.55 mW limit.
+     - ``power``
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Test points at n +- 0.3 units pass a converter whose thresholds are shifted by 0.7 LSB, whose worst error is 1.2 LSB.
+     - serious
+     - Test points at n +- 0.05 units, so any shift above 0.55 LSB gives an error above 1 LSB at one of them.
+     - ``convert``, ``convert_200k``
+   * - 13
+     - The charge that EXC and the plates draw through the filter resistor moves VREFF during evaluate, and OUTP follows it with a gain of 1 + C_VG/CF, about 240.
+     - serious
+     - A hold switch in the filter opens before the reset switch and stays open through evaluate, so its capacitor holds VREFF.
+     - ``vref_filter``, ``convert``, ``vref``

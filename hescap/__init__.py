@@ -1,0 +1,1 @@
+"""Hescap measurement and post-processing."""

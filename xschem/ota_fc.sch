@@ -1,0 +1,271 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=AVDD}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=OUTP}
+C {devices/opin.sym} -400 200 0 0 {name=p6 lab=OUTN}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=VCM}
+C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=IREF}
+C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=PH}
+C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=PHB}
+C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=PRESET}
+C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=PRESETB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l0_D lab=FOLDN}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l0_G lab=INP}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l0_S lab=TAIL}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l0_B lab=TAIL}
+T {PMOS pair in its own well, wide for gm/Id and 5 mV offset at 3 sigma} -20 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=M2 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 30 0 1 {name=l1_D lab=FOLDP}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l1_G lab=INN}
+C {devices/lab_pin.sym} 260 -30 0 1 {name=l1_S lab=TAIL}
+C {devices/lab_pin.sym} 260 0 0 1 {name=l1_B lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=M0 l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 30 0 1 {name=l2_D lab=TAIL}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l2_G lab=IREF}
+C {devices/lab_pin.sym} 500 -30 0 1 {name=l2_S lab=AVDD}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l2_B lab=AVDD}
+T {tail 40 uA, 16 fingers of the reference} 460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=M3 l=4u w=25u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 -30 0 1 {name=l3_D lab=FOLDN}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l3_G lab=VCTRL}
+C {devices/lab_pin.sym} 740 30 0 1 {name=l3_S lab=VSS}
+C {devices/lab_pin.sym} 740 0 0 1 {name=l3_B lab=VSS}
+T {sinks take the CMFB control whole} 700 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=M4 l=4u w=25u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -30 0 1 {name=l4_D lab=FOLDP}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l4_G lab=VCTRL}
+C {devices/lab_pin.sym} 980 30 0 1 {name=l4_S lab=VSS}
+C {devices/lab_pin.sym} 980 0 0 1 {name=l4_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l5_D lab=OUTN}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l5_G lab=VBNCM}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l5_S lab=FOLDN}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l5_B lab=VSS}
+T {NMOS cascode} 1180 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -30 0 1 {name=l6_D lab=OUTP}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l6_G lab=VBNCM}
+C {devices/lab_pin.sym} 1460 30 0 1 {name=l6_S lab=FOLDP}
+C {devices/lab_pin.sym} 1460 0 0 1 {name=l6_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=M7 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=l7_D lab=OUTN}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l7_G lab=VBPC}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=l7_S lab=SRCN}
+C {devices/lab_pin.sym} 1700 0 0 1 {name=l7_B lab=AVDD}
+T {PMOS cascode} 1660 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l8_D lab=OUTP}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l8_G lab=VBPC}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l8_S lab=SRCP}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l8_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 0 {name=M9 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 230 0 1 {name=l9_D lab=SRCN}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l9_G lab=IREF}
+C {devices/lab_pin.sym} 260 170 0 1 {name=l9_S lab=AVDD}
+C {devices/lab_pin.sym} 260 200 0 1 {name=l9_B lab=AVDD}
+T {top sources} 220 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 200 0 0 {name=M10 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 230 0 1 {name=l10_D lab=SRCP}
+C {devices/lab_pin.sym} 460 200 0 0 {name=l10_G lab=IREF}
+C {devices/lab_pin.sym} 500 170 0 1 {name=l10_S lab=AVDD}
+C {devices/lab_pin.sym} 500 200 0 1 {name=l10_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=MB1 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 230 0 1 {name=l11_D lab=IREF}
+C {devices/lab_pin.sym} 700 200 0 0 {name=l11_G lab=IREF}
+C {devices/lab_pin.sym} 740 170 0 1 {name=l11_S lab=AVDD}
+C {devices/lab_pin.sym} 740 200 0 1 {name=l11_B lab=AVDD}
+T {reference diode} 700 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=MB2 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 230 0 1 {name=l12_D lab=VBN}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l12_G lab=IREF}
+C {devices/lab_pin.sym} 980 170 0 1 {name=l12_S lab=AVDD}
+C {devices/lab_pin.sym} 980 200 0 1 {name=l12_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MB3 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l13_D lab=VBN}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l13_G lab=VBNC}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l13_S lab=REPS}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l13_B lab=VSS}
+T {sink replica} 1180 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=MB4 l=4u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 170 0 1 {name=l14_D lab=REPS}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l14_G lab=VBN}
+C {devices/lab_pin.sym} 1460 230 0 1 {name=l14_S lab=VSS}
+C {devices/lab_pin.sym} 1460 200 0 1 {name=l14_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MB5 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 230 0 1 {name=l15_D lab=VBNC}
+C {devices/lab_pin.sym} 1660 200 0 0 {name=l15_G lab=IREF}
+C {devices/lab_pin.sym} 1700 170 0 1 {name=l15_S lab=AVDD}
+C {devices/lab_pin.sym} 1700 200 0 1 {name=l15_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MB6 l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l16_D lab=VBNC}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l16_G lab=VBNC}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l16_S lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l16_B lab=VSS}
+T {cascode bias} -20 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 400 0 0 {name=MB7 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 370 0 1 {name=l17_D lab=VBPC}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l17_G lab=VBN}
+C {devices/lab_pin.sym} 260 430 0 1 {name=l17_S lab=VSS}
+C {devices/lab_pin.sym} 260 400 0 1 {name=l17_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=MB8 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 430 0 1 {name=l18_D lab=VBPC}
+C {devices/lab_pin.sym} 460 400 0 0 {name=l18_G lab=VBPC}
+C {devices/lab_pin.sym} 500 370 0 1 {name=l18_S lab=AVDD}
+C {devices/lab_pin.sym} 500 400 0 1 {name=l18_B lab=AVDD}
+T {cascode bias} 460 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=CS1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 370 0 0 {name=l19_c0 lab=OUTP}
+C {devices/lab_pin.sym} 720 430 0 0 {name=l19_c1 lab=VCTRL}
+T {sense} 700 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 400 0 0 {name=CS2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 370 0 0 {name=l20_c0 lab=OUTN}
+C {devices/lab_pin.sym} 960 430 0 0 {name=l20_c1 lab=VCTRL}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CR1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l21_c0 lab=RAP}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l21_c1 lab=RBP}
+T {refresh} 1180 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 400 0 0 {name=CR2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 370 0 0 {name=l22_c0 lab=RAN}
+C {devices/lab_pin.sym} 1440 430 0 0 {name=l22_c1 lab=RBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=MS1N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 370 0 1 {name=l23_D lab=RAP}
+C {devices/lab_pin.sym} 1660 400 0 0 {name=l23_G lab=PH}
+C {devices/lab_pin.sym} 1700 430 0 1 {name=l23_S lab=OUTP}
+C {devices/lab_pin.sym} 1700 400 0 1 {name=l23_B lab=VSS}
+T {refresh} 1660 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MS1P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l24_D lab=RAP}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l24_G lab=PHB}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l24_S lab=OUTP}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l24_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 600 0 0 {name=MS2N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 570 0 1 {name=l25_D lab=RAN}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l25_G lab=PH}
+C {devices/lab_pin.sym} 260 630 0 1 {name=l25_S lab=OUTN}
+C {devices/lab_pin.sym} 260 600 0 1 {name=l25_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 600 0 0 {name=MS2P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 630 0 1 {name=l26_D lab=RAN}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l26_G lab=PHB}
+C {devices/lab_pin.sym} 500 570 0 1 {name=l26_S lab=OUTN}
+C {devices/lab_pin.sym} 500 600 0 1 {name=l26_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MS3N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 570 0 1 {name=l27_D lab=RBP}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l27_G lab=PH}
+C {devices/lab_pin.sym} 740 630 0 1 {name=l27_S lab=VCTRL}
+C {devices/lab_pin.sym} 740 600 0 1 {name=l27_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 600 0 0 {name=MS3P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l28_D lab=RBP}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l28_G lab=PHB}
+C {devices/lab_pin.sym} 980 570 0 1 {name=l28_S lab=VCTRL}
+C {devices/lab_pin.sym} 980 600 0 1 {name=l28_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MS4N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l29_D lab=RBN}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l29_G lab=PH}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l29_S lab=VCTRL}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l29_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 600 0 0 {name=MS4P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 630 0 1 {name=l30_D lab=RBN}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l30_G lab=PHB}
+C {devices/lab_pin.sym} 1460 570 0 1 {name=l30_S lab=VCTRL}
+C {devices/lab_pin.sym} 1460 600 0 1 {name=l30_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=MS5N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 570 0 1 {name=l31_D lab=RAP}
+C {devices/lab_pin.sym} 1660 600 0 0 {name=l31_G lab=PHB}
+C {devices/lab_pin.sym} 1700 630 0 1 {name=l31_S lab=VCM}
+C {devices/lab_pin.sym} 1700 600 0 1 {name=l31_B lab=VSS}
+T {sample} 1660 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MS5P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l32_D lab=RAP}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l32_G lab=PH}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l32_S lab=VCM}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l32_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 800 0 0 {name=MS6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 770 0 1 {name=l33_D lab=RAN}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l33_G lab=PHB}
+C {devices/lab_pin.sym} 260 830 0 1 {name=l33_S lab=VCM}
+C {devices/lab_pin.sym} 260 800 0 1 {name=l33_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 800 0 0 {name=MS6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 830 0 1 {name=l34_D lab=RAN}
+C {devices/lab_pin.sym} 460 800 0 0 {name=l34_G lab=PH}
+C {devices/lab_pin.sym} 500 770 0 1 {name=l34_S lab=VCM}
+C {devices/lab_pin.sym} 500 800 0 1 {name=l34_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MS7N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 770 0 1 {name=l35_D lab=RBP}
+C {devices/lab_pin.sym} 700 800 0 0 {name=l35_G lab=PHB}
+C {devices/lab_pin.sym} 740 830 0 1 {name=l35_S lab=VBN}
+C {devices/lab_pin.sym} 740 800 0 1 {name=l35_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MS7P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 830 0 1 {name=l36_D lab=RBP}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l36_G lab=PH}
+C {devices/lab_pin.sym} 980 770 0 1 {name=l36_S lab=VBN}
+C {devices/lab_pin.sym} 980 800 0 1 {name=l36_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MS8N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l37_D lab=RBN}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l37_G lab=PHB}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l37_S lab=VBN}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l37_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 800 0 0 {name=MS8P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 830 0 1 {name=l38_D lab=RBN}
+C {devices/lab_pin.sym} 1420 800 0 0 {name=l38_G lab=PH}
+C {devices/lab_pin.sym} 1460 770 0 1 {name=l38_S lab=VBN}
+C {devices/lab_pin.sym} 1460 800 0 1 {name=l38_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MP1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 770 0 1 {name=l39_D lab=OUTP}
+C {devices/lab_pin.sym} 1660 800 0 0 {name=l39_G lab=PRESET}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l39_S lab=VCM}
+C {devices/lab_pin.sym} 1700 800 0 1 {name=l39_B lab=VSS}
+T {preset} 1660 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MP1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l40_D lab=OUTP}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l40_G lab=PRESETB}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l40_S lab=VCM}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l40_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1000 0 0 {name=MP2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 970 0 1 {name=l41_D lab=OUTN}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l41_G lab=PRESET}
+C {devices/lab_pin.sym} 260 1030 0 1 {name=l41_S lab=VCM}
+C {devices/lab_pin.sym} 260 1000 0 1 {name=l41_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 1000 0 0 {name=MP2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 1030 0 1 {name=l42_D lab=OUTN}
+C {devices/lab_pin.sym} 460 1000 0 0 {name=l42_G lab=PRESETB}
+C {devices/lab_pin.sym} 500 970 0 1 {name=l42_S lab=VCM}
+C {devices/lab_pin.sym} 500 1000 0 1 {name=l42_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MP3N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 970 0 1 {name=l43_D lab=VCTRL}
+C {devices/lab_pin.sym} 700 1000 0 0 {name=l43_G lab=PRESET}
+C {devices/lab_pin.sym} 740 1030 0 1 {name=l43_S lab=VBN}
+C {devices/lab_pin.sym} 740 1000 0 1 {name=l43_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1000 0 0 {name=MP3P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1030 0 1 {name=l44_D lab=VCTRL}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l44_G lab=PRESETB}
+C {devices/lab_pin.sym} 980 970 0 1 {name=l44_S lab=VBN}
+C {devices/lab_pin.sym} 980 1000 0 1 {name=l44_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MP6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=l45_D lab=VBNC}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l45_G lab=PRESETB}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l45_S lab=VBNCM}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l45_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1000 0 0 {name=MP6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1030 0 1 {name=l46_D lab=VBNC}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l46_G lab=PRESET}
+C {devices/lab_pin.sym} 1460 970 0 1 {name=l46_S lab=VBNCM}
+C {devices/lab_pin.sym} 1460 1000 0 1 {name=l46_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=MP4 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 970 0 1 {name=l47_D lab=VBNCM}
+C {devices/lab_pin.sym} 1660 1000 0 0 {name=l47_G lab=PRESET}
+C {devices/lab_pin.sym} 1700 1030 0 1 {name=l47_S lab=VSS}
+C {devices/lab_pin.sym} 1700 1000 0 1 {name=l47_B lab=VSS}
+T {cascodes off in preset} 1660 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP5 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l48_D lab=VBPC}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l48_G lab=PRESETB}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l48_S lab=AVDD}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l48_B lab=AVDD}
