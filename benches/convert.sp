@@ -1,36 +1,10 @@
-Hescap conversion at the coarse boundaries and the ends of the span
-.include include/converter.sp
-xsensor exc vg 0 bench_sensor cnom={csens} stray={stray}
+Hescap conversion at two coarse boundaries, both ends of the span and past it
+.param clock_hz=100k reset_release=23u conversions=7 switch_at=99
+.param vref_first=1 vref_second=1 stray_first=10 stray_second=10
 
-.param clock_hz=100k clock_delay=0 reset_release=25u start_rise=31u start_fall={31u + 1/clock_hz}
-.param vref_scale=1 stray=10p csens=1p
+* n +- 0.05 units, where a threshold shift above 0.55 LSB gives an error above 1 LSB
+.param p0=463.95 p1=464.05 p2=811.95 p3=812.05 p4=0.95 p5=937.95 p6=950
+vcondition condition 0 0
 
-.control
-set num_threads=1
-
-* fine unit and sensor temperature factor, from the probe copies
-op
-ac lin 1 1meg 1meg
-let cu = imag(-i(vprobe_vg))/(2*pi*1meg)/127
-let sensor_factor = imag(-i(vprobe_sensor_vg))/(2*pi*1meg)/1p
-set unit = "$&cu"
-set factor = "$&sensor_factor"
-print cu sensor_factor
-
-* Test points in fine units: n +- 0.05 at each coarse boundary, both ends of the span, one point past it
-set k = 0
-foreach units 0.95 1.05 115.95 116.05 231.95 232.05 347.95 348.05 463.95 464.05 579.95 580.05 695.95 696.05 811.95 812.05 927.95 928.05 950
-  let nominal = $units * $unit / $factor
-  alterparam csens = $&nominal
-  reset
-  tran 200n 141u
-  let last = length(time) - 1
-  let point = $units
-  let unit_f = $unit
-  let csens_f = $units * $unit
-  wrdata conversion_{$k}.txt point unit_f csens_f v(dvdd)[last] v(done)[last] v(coarse2)[last] v(coarse1)[last] v(coarse0)[last] v(fine6)[last] v(fine5)[last] v(fine4)[last] v(fine3)[last] v(fine2)[last] v(fine1)[last] v(fine0)[last]
-  let k = $k + 1
-  set k = "$&k"
-end
-.endc
+.include include/conversions.sp
 .end

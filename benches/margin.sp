@@ -1,9 +1,13 @@
 Hescap residue margin at half an LSB through the real phase sequence
 .include include/bench_common.sp
-xsensor exc vg 0 bench_sensor cnom={csens} stray=20p
 
-.param clock_hz=100k clock_delay=0 reset_release=25u start_rise=31u start_fall={31u + 1/clock_hz}
-.param vref_scale=0.9 csens=4.64p
+.param clock_hz=100k reset_release=25u t_switch=1 vref_first=0.9 vref_second=0.9
+
+* 464 units of sensor and 20 pF of stray on each terminal
+vunits units 0 464
+xsensor vg exc units unit_ff bench_capacitor
+cstray_exc exc 0 20p
+cstray_vg vg 0 20p
 
 * front end with the trial code from the bench in place of the SAR
 xfront avdd dvdd 0 vref exc vg clk rst_n keep ft6 ft5 ft4 ft3 ft2 ft1 ft0
@@ -33,14 +37,6 @@ ckeep keep 0 20f
 .control
 set num_threads=1
 
-* fine unit and sensor temperature factor, from the probe copies
-op
-ac lin 1 1meg 1meg
-let cu = imag(-i(vprobe_vg))/(2*pi*1meg)/127
-let sensor_factor = imag(-i(vprobe_sensor_vg))/(2*pi*1meg)/1p
-let nominal = 464 * cu / sensor_factor
-alterparam csens = $&nominal
-reset
 tran 200n 50u
 
 * residues just before each strobe, and the decisions after it

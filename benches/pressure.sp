@@ -1,19 +1,11 @@
 Hescap conversion of the bench sensor at one pressure
-.include include/converter.sp
-xsensor exc vg 0 pressure_sensor pressure={pressure} stray=10p
+.param clock_hz=100k reset_release=23u conversions=1 switch_at=99 pressure=3
+.param vref_first=1 vref_second=1 stray_first=10 stray_second=10
+.param p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0
+vcondition condition 0 0
 
-.param clock_hz=100k clock_delay=0 reset_release=25u start_rise=31u start_fall={31u + 1/clock_hz}
-.param vref_scale=1 pressure=3
+* sensor set by pressure, its strays from the shared bench
+xpressure exc vg 0 pressure_sensor pressure={pressure} stray=0
 
-.control
-set num_threads=1
-tran 200n 141u
-let last = length(time) - 1
-let bit = v(dvdd)[last]/2
-let coarse = (v(coarse2)[last] gt bit)*4 + (v(coarse1)[last] gt bit)*2 + (v(coarse0)[last] gt bit)
-let fine = (v(fine6)[last] gt bit)*64 + (v(fine5)[last] gt bit)*32 + (v(fine4)[last] gt bit)*16 + (v(fine3)[last] gt bit)*8 + (v(fine2)[last] gt bit)*4 + (v(fine1)[last] gt bit)*2 + (v(fine0)[last] gt bit)
-let code = coarse*116 + fine
-let done = v(done)[last] gt bit
-print done coarse fine code
-.endc
+.include include/conversions.sp
 .end

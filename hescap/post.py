@@ -8,35 +8,46 @@ import sys
 import numpy as np
 
 
-from . import conversions, measure
+from . import conversions as conversions_module, measure
 
 FULL_SCALE = 939
 
 
-def code_error(folder):
+def code_error(folder, conversions):
     """Worst code error against Csens over the fine unit, where past the span the ideal code is full scale."""
-    runs = conversions.read_all(folder)
+    runs = conversions_module.read_run(folder, conversions)
     codes = [run["code"] for run in runs]
-    ideal = [min(max(run["csens"] / run["unit"], 0.0), FULL_SCALE) for run in runs]
+    ideal = [min(max(run["point"], 0.0), FULL_SCALE) for run in runs]
     errors = measure.code_errors(codes, ideal, 1.0)
     for run, error in zip(runs, errors):
-        print(f"point {run['point']:8.2f} units: code {run['code']:4d} (coarse {run['coarse']}, fine {run['fine']:3d}), error {error:+.3f} LSB")
+        print(f"done at {run['done_us']:8.2f} us, point {run['point']:8.2f} units: code {run['code']:4d} "
+              f"(coarse {run['coarse']}, fine {run['fine']:3d}), error {error:+.3f} LSB")
     print(f"unit_ff = {runs[0]['unit'] * 1e15:.5g}")
     print(f"code_error_lsb = {abs(measure.worst_magnitude(errors, 'code errors')):.4f}")
 
 
-def code_shift(folder, reference, variants):
-    """Largest code change between the reference runs and each variant, point by point."""
-    base = conversions.read_all(folder, reference)
-    shifts = []
-    for stem in variants:
-        other = conversions.read_all(folder, stem)
-        if [run["point"] for run in other] != [run["point"] for run in base]:
-            raise measure.MeasureError(f"{stem} ran other test points than {reference}")
-        for run_a, run_b in zip(base, other):
-            print(f"point {run_a['point']:8.2f} units: {reference} {run_a['code']:4d}, {stem} {run_b['code']:4d}")
-        shifts.append(measure.code_shift_lsb([run["code"] for run in base], [run["code"] for run in other]))
-    print(f"code_shift_lsb = {max(shifts):.4f}")
+def code_shift(folder, conversions):
+    """Largest code change at each test point between the run's two conditions."""
+    runs = conversions_module.read_run(folder, conversions)
+    conditions = sorted({round(run["condition"], 6) for run in runs})
+    if len(conditions) != 2:
+        raise measure.MeasureError(f"the run has {len(conditions)} conditions, expected 2")
+    first = [run for run in runs if round(run["condition"], 6) == conditions[0]]
+    second = [run for run in runs if round(run["condition"], 6) == conditions[1]]
+    if [round(run["point"], 4) for run in first] != [round(run["point"], 4) for run in second]:
+        raise measure.MeasureError("the two conditions ran other test points")
+    for run_a, run_b in zip(first, second):
+        print(f"point {run_a['point']:8.2f} units: code {run_a['code']:4d} at {conditions[0]:g}, "
+              f"{run_b['code']:4d} at {conditions[1]:g}")
+    shift = measure.code_shift_lsb([run["code"] for run in first], [run["code"] for run in second])
+    print(f"code_shift_lsb = {shift:.4f}")
+
+
+def code(folder, conversions):
+    """The code of every conversion, for a bench that converts a given sensor."""
+    for run in conversions_module.read_run(folder, conversions):
+        print(f"done at {run['done_us']:8.2f} us: coarse {run['coarse']}, fine {run['fine']}")
+        print(f"code = {run['code']}")
 
 
 def fine_overlap(folder):
@@ -58,21 +69,22 @@ def fine_overlap(folder):
     print(f"fine_fs_ratio = {measure.fine_fs_ratio(bits, segments):.5f}")
 
 
+FIGURES = {"code_error": code_error, "code_shift": code_shift, "code": code}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=("code_error", "code_shift", "fine_overlap"))
-    parser.add_argument("stems", nargs="*", help="code_shift: the reference stem, then the variants")
+    parser.add_argument("figure", choices=(*FIGURES, "fine_overlap"))
+    parser.add_argument("--conversions", type=int, help="conversions that the run must hold")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        if args.figure == "code_error":
-            code_error(args.folder)
-        elif args.figure == "fine_overlap":
+        if args.figure == "fine_overlap":
             fine_overlap(args.folder)
         else:
-            if len(args.stems) < 2:
-                parser.error("code_shift takes a reference stem and at least one variant")
-            code_shift(args.folder, args.stems[0], args.stems[1:])
+            if args.conversions is None:
+                parser.error(f"{args.figure} needs --conversions")
+            FIGURES[args.figure](args.folder, args.conversions)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

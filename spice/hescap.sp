@@ -30,7 +30,9 @@ xbuf_s5 SEG5 SAR_SEG5 DVDD VSS sg13g2_buf_1
 xbuf_s6 SEG6 SAR_SEG6 DVDD VSS sg13g2_buf_1
 
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/hescap_sar.vvp"]
-.model sar_in adc_bridge in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=50p fall_delay=50p
+* One threshold for each input, because an unknown band between two thresholds reaches Icarus as
+* 0 to X to 1, which it counts as two clock edges
+.model sar_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=50p fall_delay=50p
 .model sar_out dac_bridge out_low=0 out_high={dvdd} t_rise=100p t_fall=100p
 
 .ends hescap

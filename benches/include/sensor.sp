@@ -1,16 +1,6 @@
-* Bench pressure sensor
+* Bench pressure sensor and bench capacitances
 
-* C = Co(T) + (S*P + NL)(T), split so that a test capacitance keeps the sensor's own mix of the two
-* temperature coefficients. cnom is the total at 27 C.
-.subckt bench_sensor exc vg vss cnom=1p stray=10p
-cbase exc vg {cnom*0.5/8.0} tc1=-59e-6
-cpressure exc vg {cnom*7.5/8.0} tc1=-222e-6
-rleak exc vg 100g
-cstray_exc exc vss {stray}
-cstray_vg vg vss {stray}
-.ends bench_sensor
-
-* The same sensor set by pressure, 0.5 pF + 1.25 pF/bar over 0 to 6 bar with a +2.5% FS bow
+* C = Co(T) + (S*P + NL)(T), 0.5 pF + 1.25 pF/bar over 0 to 6 bar with a +2.5% FS bow
 .subckt pressure_sensor exc vg vss pressure=3 stray=10p
 cbase exc vg 0.5p tc1=-59e-6
 cpressure exc vg {1.25p*pressure + 0.025*7.5p*4*(pressure/6)*(1 - pressure/6)} tc1=-222e-6
@@ -18,3 +8,32 @@ rleak exc vg 100g
 cstray_exc exc vss {stray}
 cstray_vg vg vss {stray}
 .ends pressure_sensor
+
+* A capacitance of v(units) fine units between a and b, the fine unit read from v(unit_ff) in fF.
+* An ideal capacitor behind a behavioural source moves exactly k*cmax*(a - b) onto a, and the
+* mirrored current leaves b, so both pins see the capacitance. Change units only while a - b is
+* steady, because the change itself moves charge.
+.subckt bench_capacitor a b units unit_ff cmax=10p
+bdrive drive 0 v = v(a) - (v(a) - v(b))*v(units)*v(unit_ff)*1e-15/{cmax}
+vsense sense drive 0
+cbench a sense {cmax}
+fmirror 0 b vsense 1
+.ends bench_capacitor
+
+* A capacitance of v(picofarads) pF from a to ground, switched the same way
+.subckt bench_stray a picofarads cmax=20p
+bdrive drive 0 v = v(a) - v(a)*v(picofarads)*1e-12/{cmax}
+cbench a drive {cmax}
+.ends bench_stray
+
+* Fine unit meter: a probe copy of the fine array whose bottom plates step by 1 V at 1 us into an
+* ideal charge amplifier. v(unit_ff) is the switched capacitance over 127, in fF. The copy sits
+* apart from the converter, at the run's corner and temperature.
+.subckt unit_meter unit_ff
+vplates plates 0 pwl(0 0 1u 0 1.1u 1)
+xprobe top plates plates plates plates plates plates plates 0 fine_array
+emeter count 0 0 top 1e6
+cmeter top count 1.27p
+rmeter top count 1e13
+bunit unit_ff 0 v = -v(count)*1.27e-12/127*1e15
+.ends unit_meter
