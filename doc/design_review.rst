@@ -90,3 +90,73 @@ Second review of the plan
      - serious
      - A hold switch in the filter opens before the reset switch and stays open through evaluate, so its capacitor holds VREFF.
      - ``vref_filter``, ``convert``, ``vref``
+
+Review of the first transistor-level cut
+----------------------------------------
+
+The first cut was simulated whole at the typical corner, and its blocks one at a time at ss_cold and ff_hot. These findings were measured on it, each with the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - No conversion finished. The transient stopped with "timestep too small" 1.5 ns into a CLK fall, because the comparator's internal nets had no wire load, and nodes of a strobe that passed went 0.9 V outside the rails.
+     - fatal
+     - An estimated wire load on every internal net of every leaf cell.
+     - ``convert`` and every whole-circuit bench run to the end; ``comparator`` prints the worst excursion outside the rails
+   * - 15
+     - One conversion cost about 11.5 minutes of CPU, most of it in the switching after each CLK edge, and 516 of the 815 MOS were plate drivers and level shifters.
+     - serious
+     - Lean plate drivers with the level shift merged in, wire loads, and simulator settings only where the residues agree with reltol 1e-4 within 1 mV.
+     - CPU table in the design notes
+   * - 16
+     - Only OUTP is fed back, so the output common-mode error is a threshold shift at OUTP. It settled 41 mV (ss_cold) and 69 mV (ff_hot) off, against about 58 mV for one LSB.
+     - fatal
+     - The CMFB refresh bias is taken from a replica of the whole half circuit, cascodes included.
+     - ``stability`` prints cm_error_mv at every corner, ``margin``, ``convert``
+   * - 17
+     - The comparator was benched at +-0.5 mV only, while it sees rail-to-rail inputs at every coarse step.
+     - serious
+     - Bench at full-scale overdrive both ways, with recovery and offset over the common-mode range.
+     - ``comparator``
+   * - 18
+     - Code-shift points at whole units let a 1.5 LSB shift change the code by one.
+     - serious
+     - Code-shift points at n +- 0.45 units, so a shift above 1.05 LSB moves a code by 2.
+     - ``stray``, ``vref``
+   * - 19
+     - The preset hung VG's 35 pF on the 330 kohm filter, so VREFF and the output common mode were still settling during the first conversion after reset.
+     - serious
+     - The filter is bypassed while RST_N is low and the CMFB is preset with the OTA running, so VREFF has settled before RST_N is released.
+     - ``convert``, whose first conversion follows RST_N; ``vref_filter``
+   * - 20
+     - At ff_hot the comparator preamplifier's loads pushed its input pair toward triode at a low input common mode.
+     - minor
+     - The preamplifier keeps its input pair saturated over the common-mode range that the converter gives it.
+     - ``comparator`` prints offset and gain over common mode
+   * - 21
+     - The range bench took 816 s of a 14-minute CI.
+     - minor
+     - Not changed. A 50 ns maximum step in place of 5 ns moved fine bit 0 by 0.40 % (tt, no mismatch), far outside the 0.01 % allowed, and saved 7 s of the run.
+     - CPU table in the design notes
+   * - 22
+     - The adc_bridge's unknown band turned every CLK edge into two edges in Icarus, so the SAR took two steps a period.
+     - fatal
+     - One threshold for each input bridge, at DVDD/2.
+     - ``tests/test_sar_cosim.py`` runs the co-simulated SAR through the bridges and checks each step and code; the whole-circuit benches check that conversions are 11 periods apart
+   * - 23
+     - The CMFB refresh capacitors switched onto the held VREFF at the start of every evaluate and walked OUTP down by 45 to 160 mV before EXC moved.
+     - fatal
+     - The CMFB refreshes from the filter node ahead of the hold switch, and the hold switch is compensated so that its own step is small.
+     - ``vref_filter``, ``convert`` at both ends of the span
+   * - 24
+     - An operating point or AC analysis before the transient left d_cosim without ports, so the SAR never ran.
+     - fatal
+     - A deck with d_cosim runs one transient and nothing else. The fine unit is read in the same transient by a charge meter on a probe copy of the array.
+     - ``convert``, ``stray``, ``vref``, ``power``, ``pressure``, ``convert_200k``
