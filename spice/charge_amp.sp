@@ -1,9 +1,10 @@
 * Hescap charge amplifier
 
-.subckt charge_amp AVDD VSS VG VREFF OUTP OUTN IREF RS RSB PRESET PRESETB
+.subckt charge_amp AVDD VSS VG VREFF VREFC OUTP OUTN IREF RS RSB PRESET PRESETB
 
-* OTA, VG on the inverting input
-xota AVDD VSS VREFF VG OUTP OUTN VREFF IREF RS RSB PRESET PRESETB ota_fc
+* OTA, VG on the inverting input. The CMFB samples and presets from VREFC, the filter node ahead of
+* the hold switch, because any charge on the held VREFF reaches OUTP about 240 times over.
+xota AVDD VSS VREFF VG OUTP OUTN VREFC IREF RS RSB PRESET PRESETB ota_fc
 
 * reset switch, OUTP onto VG in precharge
 xreset AVDD VSS OUTP VG RS RSB reset_switch

@@ -5,10 +5,10 @@
 
 * bias and reference
 xbias AVDD VSS IOTA ICMP bias_cgm
-xfilter VREF VREFF TRK_H TRK_HB AVDD VSS vref_filter
+xfilter VREF VREFF VREFC TRK_H TRK_HB PRESET_H PRESETB_H AVDD VSS vref_filter
 
 * charge amplifier, PH of the CMFB is the reset phase
-xamp AVDD VSS VG VREFF OUTP OUTN IOTA RS_H RS_HB PRESET_H PRESETB_H charge_amp
+xamp AVDD VSS VG VREFF VREFC OUTP OUTN IOTA RS_H RS_HB PRESET_H PRESETB_H charge_amp
 
 * comparator, OUTN on its non-inverting input so that KEEP is high when OUTP <= OUTN
 xcomp AVDD DVDD VSS OUTN OUTP STB KEEP RDY ICMP comparator

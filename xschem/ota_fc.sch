@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} 1460 30 0 1 {name=l6_S lab=FOLDP}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l6_B lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=M7 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l7_D lab=OUTN}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l7_G lab=VBPC}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l7_G lab=VBPCM}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l7_S lab=SRCN}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l7_B lab=AVDD}
 T {PMOS cascode} 1660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l8_D lab=OUTP}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l8_G lab=VBPC}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l8_G lab=VBPCM}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l8_S lab=SRCP}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8_B lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 0 {name=M9 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -83,189 +83,275 @@ C {devices/lab_pin.sym} 700 200 0 0 {name=l11_G lab=IREF}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l11_S lab=AVDD}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l11_B lab=AVDD}
 T {reference diode} 700 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=MB2 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 230 0 1 {name=l12_D lab=VBN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=MR0 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 230 0 1 {name=l12_D lab=TAILR}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l12_G lab=IREF}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l12_S lab=AVDD}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l12_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MB3 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l13_D lab=VBN}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l13_G lab=VBNC}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l13_S lab=REPS}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l13_B lab=VSS}
-T {sink replica} 1180 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=MB4 l=4u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 170 0 1 {name=l14_D lab=REPS}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l14_G lab=VBN}
-C {devices/lab_pin.sym} 1460 230 0 1 {name=l14_S lab=VSS}
-C {devices/lab_pin.sym} 1460 200 0 1 {name=l14_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MB5 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 230 0 1 {name=l15_D lab=VBNC}
-C {devices/lab_pin.sym} 1660 200 0 0 {name=l15_G lab=IREF}
-C {devices/lab_pin.sym} 1700 170 0 1 {name=l15_S lab=AVDD}
+T {replica of one half at 1/8: one finger of M0} 940 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MR1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l13_D lab=FOLDR}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l13_G lab=VCM}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l13_S lab=TAILR}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l13_B lab=TAILR}
+T {two fingers of M1, gate on the CMFB reference} 1180 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 200 0 0 {name=MR9 l=2u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 230 0 1 {name=l14_D lab=SRCR}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l14_G lab=IREF}
+C {devices/lab_pin.sym} 1460 170 0 1 {name=l14_S lab=AVDD}
+C {devices/lab_pin.sym} 1460 200 0 1 {name=l14_B lab=AVDD}
+T {M9 over 8} 1420 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MR7 l=1u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 230 0 1 {name=l15_D lab=VBN}
+C {devices/lab_pin.sym} 1660 200 0 0 {name=l15_G lab=VBPC}
+C {devices/lab_pin.sym} 1700 170 0 1 {name=l15_S lab=SRCR}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l15_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MB6 l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l16_D lab=VBNC}
+T {M7 over 8} 1660 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MR5 l=1u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l16_D lab=VBN}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l16_G lab=VBNC}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l16_S lab=VSS}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l16_S lab=FOLDR}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l16_B lab=VSS}
-T {cascode bias} -20 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 400 0 0 {name=MB7 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 370 0 1 {name=l17_D lab=VBPC}
+T {M5 over 8} -20 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 400 0 0 {name=MR3 l=4u w=3.125u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 370 0 1 {name=l17_D lab=FOLDR}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l17_G lab=VBN}
 C {devices/lab_pin.sym} 260 430 0 1 {name=l17_S lab=VSS}
 C {devices/lab_pin.sym} 260 400 0 1 {name=l17_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=MB8 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 430 0 1 {name=l18_D lab=VBPC}
-C {devices/lab_pin.sym} 460 400 0 0 {name=l18_G lab=VBPC}
+T {M3 over 8; its gate on the replica output sets VBN} 220 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=MB5 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 430 0 1 {name=l18_D lab=VBNC}
+C {devices/lab_pin.sym} 460 400 0 0 {name=l18_G lab=IREF}
 C {devices/lab_pin.sym} 500 370 0 1 {name=l18_S lab=AVDD}
 C {devices/lab_pin.sym} 500 400 0 1 {name=l18_B lab=AVDD}
 T {cascode bias} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=CS1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 370 0 0 {name=l19_c0 lab=OUTP}
-C {devices/lab_pin.sym} 720 430 0 0 {name=l19_c1 lab=VCTRL}
-T {sense} 700 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 400 0 0 {name=CS2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 370 0 0 {name=l20_c0 lab=OUTN}
-C {devices/lab_pin.sym} 960 430 0 0 {name=l20_c1 lab=VCTRL}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CR1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l21_c0 lab=RAP}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l21_c1 lab=RBP}
-T {refresh} 1180 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 400 0 0 {name=CR2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 370 0 0 {name=l22_c0 lab=RAN}
-C {devices/lab_pin.sym} 1440 430 0 0 {name=l22_c1 lab=RBN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=MS1N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 370 0 1 {name=l23_D lab=RAP}
-C {devices/lab_pin.sym} 1660 400 0 0 {name=l23_G lab=PH}
-C {devices/lab_pin.sym} 1700 430 0 1 {name=l23_S lab=OUTP}
-C {devices/lab_pin.sym} 1700 400 0 1 {name=l23_B lab=VSS}
-T {refresh} 1660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MS1P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l24_D lab=RAP}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l24_G lab=PHB}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l24_S lab=OUTP}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l24_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 600 0 0 {name=MS2N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 570 0 1 {name=l25_D lab=RAN}
-C {devices/lab_pin.sym} 220 600 0 0 {name=l25_G lab=PH}
-C {devices/lab_pin.sym} 260 630 0 1 {name=l25_S lab=OUTN}
-C {devices/lab_pin.sym} 260 600 0 1 {name=l25_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 600 0 0 {name=MS2P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 630 0 1 {name=l26_D lab=RAN}
-C {devices/lab_pin.sym} 460 600 0 0 {name=l26_G lab=PHB}
-C {devices/lab_pin.sym} 500 570 0 1 {name=l26_S lab=OUTN}
-C {devices/lab_pin.sym} 500 600 0 1 {name=l26_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MS3N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 570 0 1 {name=l27_D lab=RBP}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l27_G lab=PH}
-C {devices/lab_pin.sym} 740 630 0 1 {name=l27_S lab=VCTRL}
-C {devices/lab_pin.sym} 740 600 0 1 {name=l27_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 600 0 0 {name=MS3P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 630 0 1 {name=l28_D lab=RBP}
-C {devices/lab_pin.sym} 940 600 0 0 {name=l28_G lab=PHB}
-C {devices/lab_pin.sym} 980 570 0 1 {name=l28_S lab=VCTRL}
-C {devices/lab_pin.sym} 980 600 0 1 {name=l28_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MS4N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l29_D lab=RBN}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l29_G lab=PH}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l29_S lab=VCTRL}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l29_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 600 0 0 {name=MS4P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 630 0 1 {name=l30_D lab=RBN}
-C {devices/lab_pin.sym} 1420 600 0 0 {name=l30_G lab=PHB}
-C {devices/lab_pin.sym} 1460 570 0 1 {name=l30_S lab=VCTRL}
-C {devices/lab_pin.sym} 1460 600 0 1 {name=l30_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=MS5N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 570 0 1 {name=l31_D lab=RAP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=MB6 l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 370 0 1 {name=l19_D lab=VBNC}
+C {devices/lab_pin.sym} 700 400 0 0 {name=l19_G lab=VBNC}
+C {devices/lab_pin.sym} 740 430 0 1 {name=l19_S lab=VSS}
+C {devices/lab_pin.sym} 740 400 0 1 {name=l19_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 400 0 0 {name=MB7 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 370 0 1 {name=l20_D lab=VBPC}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l20_G lab=VBN}
+C {devices/lab_pin.sym} 980 430 0 1 {name=l20_S lab=VSS}
+C {devices/lab_pin.sym} 980 400 0 1 {name=l20_B lab=VSS}
+T {cascode bias} 940 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MB8 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l21_D lab=VBPC}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l21_G lab=VBPC}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l21_S lab=AVDD}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l21_B lab=AVDD}
+C {sg13g2_pr/cap_cmim.sym} 1440 400 0 0 {name=CS1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 370 0 0 {name=l22_c0 lab=OUTP}
+C {devices/lab_pin.sym} 1440 430 0 0 {name=l22_c1 lab=VCTRL}
+T {sense} 1420 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 400 0 0 {name=CS2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 370 0 0 {name=l23_c0 lab=OUTN}
+C {devices/lab_pin.sym} 1680 430 0 0 {name=l23_c1 lab=VCTRL}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CR1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l24_c0 lab=RAP}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l24_c1 lab=RBP}
+T {refresh} -20 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 240 600 0 0 {name=CR2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 570 0 0 {name=l25_c0 lab=RAN}
+C {devices/lab_pin.sym} 240 630 0 0 {name=l25_c1 lab=RBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 600 0 0 {name=MS1N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 570 0 1 {name=l26_D lab=RAP}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l26_G lab=PH}
+C {devices/lab_pin.sym} 500 630 0 1 {name=l26_S lab=OUTP}
+C {devices/lab_pin.sym} 500 600 0 1 {name=l26_B lab=VSS}
+T {refresh} 460 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MS1P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 630 0 1 {name=l27_D lab=RAP}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l27_G lab=PHB}
+C {devices/lab_pin.sym} 740 570 0 1 {name=l27_S lab=OUTP}
+C {devices/lab_pin.sym} 740 600 0 1 {name=l27_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=MS2N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 570 0 1 {name=l28_D lab=RAN}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l28_G lab=PH}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l28_S lab=OUTN}
+C {devices/lab_pin.sym} 980 600 0 1 {name=l28_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MS2P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l29_D lab=RAN}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l29_G lab=PHB}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l29_S lab=OUTN}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l29_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=MS3N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 570 0 1 {name=l30_D lab=RBP}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l30_G lab=PH}
+C {devices/lab_pin.sym} 1460 630 0 1 {name=l30_S lab=VCTRL}
+C {devices/lab_pin.sym} 1460 600 0 1 {name=l30_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MS3P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 630 0 1 {name=l31_D lab=RBP}
 C {devices/lab_pin.sym} 1660 600 0 0 {name=l31_G lab=PHB}
-C {devices/lab_pin.sym} 1700 630 0 1 {name=l31_S lab=VCM}
-C {devices/lab_pin.sym} 1700 600 0 1 {name=l31_B lab=VSS}
-T {sample} 1660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MS5P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l32_D lab=RAP}
+C {devices/lab_pin.sym} 1700 570 0 1 {name=l31_S lab=VCTRL}
+C {devices/lab_pin.sym} 1700 600 0 1 {name=l31_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MS4N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l32_D lab=RBN}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l32_G lab=PH}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l32_S lab=VCM}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l32_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 800 0 0 {name=MS6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 770 0 1 {name=l33_D lab=RAN}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l32_S lab=VCTRL}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l32_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=MS4P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 830 0 1 {name=l33_D lab=RBN}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l33_G lab=PHB}
-C {devices/lab_pin.sym} 260 830 0 1 {name=l33_S lab=VCM}
-C {devices/lab_pin.sym} 260 800 0 1 {name=l33_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 800 0 0 {name=MS6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 830 0 1 {name=l34_D lab=RAN}
-C {devices/lab_pin.sym} 460 800 0 0 {name=l34_G lab=PH}
-C {devices/lab_pin.sym} 500 770 0 1 {name=l34_S lab=VCM}
-C {devices/lab_pin.sym} 500 800 0 1 {name=l34_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MS7N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 770 0 1 {name=l35_D lab=RBP}
-C {devices/lab_pin.sym} 700 800 0 0 {name=l35_G lab=PHB}
-C {devices/lab_pin.sym} 740 830 0 1 {name=l35_S lab=VBN}
-C {devices/lab_pin.sym} 740 800 0 1 {name=l35_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MS7P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 830 0 1 {name=l36_D lab=RBP}
-C {devices/lab_pin.sym} 940 800 0 0 {name=l36_G lab=PH}
-C {devices/lab_pin.sym} 980 770 0 1 {name=l36_S lab=VBN}
-C {devices/lab_pin.sym} 980 800 0 1 {name=l36_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MS8N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l37_D lab=RBN}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l37_G lab=PHB}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l37_S lab=VBN}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l37_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 800 0 0 {name=MS8P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 830 0 1 {name=l38_D lab=RBN}
-C {devices/lab_pin.sym} 1420 800 0 0 {name=l38_G lab=PH}
-C {devices/lab_pin.sym} 1460 770 0 1 {name=l38_S lab=VBN}
-C {devices/lab_pin.sym} 1460 800 0 1 {name=l38_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MP1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 770 0 1 {name=l39_D lab=OUTP}
-C {devices/lab_pin.sym} 1660 800 0 0 {name=l39_G lab=PRESET}
-C {devices/lab_pin.sym} 1700 830 0 1 {name=l39_S lab=VCM}
-C {devices/lab_pin.sym} 1700 800 0 1 {name=l39_B lab=VSS}
-T {preset} 1660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MP1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l40_D lab=OUTP}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l40_G lab=PRESETB}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l40_S lab=VCM}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l40_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 1000 0 0 {name=MP2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 970 0 1 {name=l41_D lab=OUTN}
-C {devices/lab_pin.sym} 220 1000 0 0 {name=l41_G lab=PRESET}
-C {devices/lab_pin.sym} 260 1030 0 1 {name=l41_S lab=VCM}
-C {devices/lab_pin.sym} 260 1000 0 1 {name=l41_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 1000 0 0 {name=MP2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 1030 0 1 {name=l42_D lab=OUTN}
-C {devices/lab_pin.sym} 460 1000 0 0 {name=l42_G lab=PRESETB}
-C {devices/lab_pin.sym} 500 970 0 1 {name=l42_S lab=VCM}
-C {devices/lab_pin.sym} 500 1000 0 1 {name=l42_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MP3N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 970 0 1 {name=l43_D lab=VCTRL}
-C {devices/lab_pin.sym} 700 1000 0 0 {name=l43_G lab=PRESET}
-C {devices/lab_pin.sym} 740 1030 0 1 {name=l43_S lab=VBN}
-C {devices/lab_pin.sym} 740 1000 0 1 {name=l43_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1000 0 0 {name=MP3P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 1030 0 1 {name=l44_D lab=VCTRL}
-C {devices/lab_pin.sym} 940 1000 0 0 {name=l44_G lab=PRESETB}
-C {devices/lab_pin.sym} 980 970 0 1 {name=l44_S lab=VBN}
-C {devices/lab_pin.sym} 980 1000 0 1 {name=l44_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MP6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l45_D lab=VBNC}
+C {devices/lab_pin.sym} 260 770 0 1 {name=l33_S lab=VCTRL}
+C {devices/lab_pin.sym} 260 800 0 1 {name=l33_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=MS5N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 770 0 1 {name=l34_D lab=RAP}
+C {devices/lab_pin.sym} 460 800 0 0 {name=l34_G lab=PHB}
+C {devices/lab_pin.sym} 500 830 0 1 {name=l34_S lab=VCM}
+C {devices/lab_pin.sym} 500 800 0 1 {name=l34_B lab=VSS}
+T {sample from the reference node, never from the held VREFF} 460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 800 0 0 {name=MS5P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 830 0 1 {name=l35_D lab=RAP}
+C {devices/lab_pin.sym} 700 800 0 0 {name=l35_G lab=PH}
+C {devices/lab_pin.sym} 740 770 0 1 {name=l35_S lab=VCM}
+C {devices/lab_pin.sym} 740 800 0 1 {name=l35_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=MS6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 770 0 1 {name=l36_D lab=RAN}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l36_G lab=PHB}
+C {devices/lab_pin.sym} 980 830 0 1 {name=l36_S lab=VCM}
+C {devices/lab_pin.sym} 980 800 0 1 {name=l36_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MS6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l37_D lab=RAN}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l37_G lab=PH}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l37_S lab=VCM}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l37_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=MS7N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 770 0 1 {name=l38_D lab=RBP}
+C {devices/lab_pin.sym} 1420 800 0 0 {name=l38_G lab=PHB}
+C {devices/lab_pin.sym} 1460 830 0 1 {name=l38_S lab=VBN}
+C {devices/lab_pin.sym} 1460 800 0 1 {name=l38_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 800 0 0 {name=MS7P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l39_D lab=RBP}
+C {devices/lab_pin.sym} 1660 800 0 0 {name=l39_G lab=PH}
+C {devices/lab_pin.sym} 1700 770 0 1 {name=l39_S lab=VBN}
+C {devices/lab_pin.sym} 1700 800 0 1 {name=l39_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MS8N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l40_D lab=RBN}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l40_G lab=PHB}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l40_S lab=VBN}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l40_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=MS8P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1030 0 1 {name=l41_D lab=RBN}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l41_G lab=PH}
+C {devices/lab_pin.sym} 260 970 0 1 {name=l41_S lab=VBN}
+C {devices/lab_pin.sym} 260 1000 0 1 {name=l41_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1000 0 0 {name=MP1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 970 0 1 {name=l42_D lab=OUTP}
+C {devices/lab_pin.sym} 460 1000 0 0 {name=l42_G lab=PRESET}
+C {devices/lab_pin.sym} 500 1030 0 1 {name=l42_S lab=VCM}
+C {devices/lab_pin.sym} 500 1000 0 1 {name=l42_B lab=VSS}
+T {preset} 460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1000 0 0 {name=MP1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1030 0 1 {name=l43_D lab=OUTP}
+C {devices/lab_pin.sym} 700 1000 0 0 {name=l43_G lab=PRESETB}
+C {devices/lab_pin.sym} 740 970 0 1 {name=l43_S lab=VCM}
+C {devices/lab_pin.sym} 740 1000 0 1 {name=l43_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1000 0 0 {name=MP2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 970 0 1 {name=l44_D lab=OUTN}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l44_G lab=PRESET}
+C {devices/lab_pin.sym} 980 1030 0 1 {name=l44_S lab=VCM}
+C {devices/lab_pin.sym} 980 1000 0 1 {name=l44_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MP2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l45_D lab=OUTN}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l45_G lab=PRESETB}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l45_S lab=VBNCM}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l45_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1000 0 0 {name=MP6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 1030 0 1 {name=l46_D lab=VBNC}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=l45_S lab=VCM}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l45_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=MP3N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 970 0 1 {name=l46_D lab=VCTRL}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l46_G lab=PRESET}
-C {devices/lab_pin.sym} 1460 970 0 1 {name=l46_S lab=VBNCM}
-C {devices/lab_pin.sym} 1460 1000 0 1 {name=l46_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=MP4 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 970 0 1 {name=l47_D lab=VBNCM}
-C {devices/lab_pin.sym} 1660 1000 0 0 {name=l47_G lab=PRESET}
-C {devices/lab_pin.sym} 1700 1030 0 1 {name=l47_S lab=VSS}
-C {devices/lab_pin.sym} 1700 1000 0 1 {name=l47_B lab=VSS}
-T {cascodes off in preset} 1660 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP5 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l48_D lab=VBPC}
+C {devices/lab_pin.sym} 1460 1030 0 1 {name=l46_S lab=VBN}
+C {devices/lab_pin.sym} 1460 1000 0 1 {name=l46_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1000 0 0 {name=MP3P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1030 0 1 {name=l47_D lab=VCTRL}
+C {devices/lab_pin.sym} 1660 1000 0 0 {name=l47_G lab=PRESETB}
+C {devices/lab_pin.sym} 1700 970 0 1 {name=l47_S lab=VBN}
+C {devices/lab_pin.sym} 1700 1000 0 1 {name=l47_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MP6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l48_D lab=VBNC}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l48_G lab=PRESETB}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l48_S lab=AVDD}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l48_B lab=AVDD}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l48_S lab=VBNCM}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l48_B lab=VSS}
+T {cascodes off in preset} -20 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 1200 0 0 {name=MP6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1230 0 1 {name=l49_D lab=VBNC}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l49_G lab=PRESET}
+C {devices/lab_pin.sym} 260 1170 0 1 {name=l49_S lab=VBNCM}
+C {devices/lab_pin.sym} 260 1200 0 1 {name=l49_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1200 0 0 {name=MP4 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 1170 0 1 {name=l50_D lab=VBNCM}
+C {devices/lab_pin.sym} 460 1200 0 0 {name=l50_G lab=PRESET}
+C {devices/lab_pin.sym} 500 1230 0 1 {name=l50_S lab=VSS}
+C {devices/lab_pin.sym} 500 1200 0 1 {name=l50_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=MP7N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1170 0 1 {name=l51_D lab=VBPC}
+C {devices/lab_pin.sym} 700 1200 0 0 {name=l51_G lab=PRESETB}
+C {devices/lab_pin.sym} 740 1230 0 1 {name=l51_S lab=VBPCM}
+C {devices/lab_pin.sym} 740 1200 0 1 {name=l51_B lab=VSS}
+T {gate only the output cascodes, so that the replica keeps VBN in preset} 700 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MP7P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1230 0 1 {name=l52_D lab=VBPC}
+C {devices/lab_pin.sym} 940 1200 0 0 {name=l52_G lab=PRESET}
+C {devices/lab_pin.sym} 980 1170 0 1 {name=l52_S lab=VBPCM}
+C {devices/lab_pin.sym} 980 1200 0 1 {name=l52_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MP5 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l53_D lab=VBPCM}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l53_G lab=PRESETB}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l53_S lab=AVDD}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l53_B lab=AVDD}
+C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l54_c0 lab=TAIL}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l54_c1 lab=VSS}
+T {2 fF estimated wire load on every internal net} -20 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 1400 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 240 1370 0 0 {name=l55_c0 lab=FOLDN}
+C {devices/lab_pin.sym} 240 1430 0 0 {name=l55_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 1400 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 480 1370 0 0 {name=l56_c0 lab=FOLDP}
+C {devices/lab_pin.sym} 480 1430 0 0 {name=l56_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 1400 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 720 1370 0 0 {name=l57_c0 lab=SRCN}
+C {devices/lab_pin.sym} 720 1430 0 0 {name=l57_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 1400 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 960 1370 0 0 {name=l58_c0 lab=SRCP}
+C {devices/lab_pin.sym} 960 1430 0 0 {name=l58_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1370 0 0 {name=l59_c0 lab=VCTRL}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=l59_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 1400 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1370 0 0 {name=l60_c0 lab=VBNCM}
+C {devices/lab_pin.sym} 1440 1430 0 0 {name=l60_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1680 1400 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1370 0 0 {name=l61_c0 lab=VBPCM}
+C {devices/lab_pin.sym} 1680 1430 0 0 {name=l61_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l62_c0 lab=VBNC}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l62_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 1600 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 240 1570 0 0 {name=l63_c0 lab=VBPC}
+C {devices/lab_pin.sym} 240 1630 0 0 {name=l63_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 1600 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 480 1570 0 0 {name=l64_c0 lab=VBN}
+C {devices/lab_pin.sym} 480 1630 0 0 {name=l64_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 1600 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 720 1570 0 0 {name=l65_c0 lab=TAILR}
+C {devices/lab_pin.sym} 720 1630 0 0 {name=l65_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 1600 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 960 1570 0 0 {name=l66_c0 lab=FOLDR}
+C {devices/lab_pin.sym} 960 1630 0 0 {name=l66_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1600 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l67_c0 lab=SRCR}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l67_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 1600 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1570 0 0 {name=l68_c0 lab=RAP}
+C {devices/lab_pin.sym} 1440 1630 0 0 {name=l68_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1680 1600 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1570 0 0 {name=l69_c0 lab=RBP}
+C {devices/lab_pin.sym} 1680 1630 0 0 {name=l69_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l70_c0 lab=RAN}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l70_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 1800 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 240 1770 0 0 {name=l71_c0 lab=RBN}
+C {devices/lab_pin.sym} 240 1830 0 0 {name=l71_c1 lab=VSS}
