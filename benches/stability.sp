@@ -1,4 +1,4 @@
-Charge amplifier loop stability in precharge
+Charge amplifier loop stability and common mode
 .include ../build/xschem/ota_fc.spice
 .include ../build/xschem/bias_cgm.spice
 .include ../build/xschem/vref_filter.spice
@@ -10,12 +10,13 @@ vref_source vref_board 0 {vref}
 rref vref_board vref 100
 cref vref 0 100p
 
-* switch phases at AVDD level, 1 kohm and 5 ns edges
-.param t_preset=2u t_eval=6u
-vtrk trk_source 0 dc {vdd} pwl(0 {vdd} {t_eval} {vdd} {t_eval+5n} 0)
-vtrkb trkb_source 0 dc 0 pwl(0 0 {t_eval} 0 {t_eval+5n} {vdd})
-vrs rs_source 0 dc {vdd} pwl(0 {vdd} {t_eval+20n} {vdd} {t_eval+25n} 0)
-vrsb rsb_source 0 dc 0 pwl(0 0 {t_eval+20n} 0 {t_eval+25n} {vdd})
+* Switch phases at AVDD level, 1 kohm and 5 ns edges. Preset until 2 us, precharge until 6 us, one
+* evaluate from 6 us to 9 us and precharge again, so that the CMFB runs one whole refresh.
+.param t_preset=2u t_eval=6u t_back=9u
+vtrk trk_source 0 dc {vdd} pwl(0 {vdd} {t_eval} {vdd} {t_eval+5n} 0 {t_back+20n} 0 {t_back+25n} {vdd})
+vtrkb trkb_source 0 dc 0 pwl(0 0 {t_eval} 0 {t_eval+5n} {vdd} {t_back+20n} {vdd} {t_back+25n} 0)
+vrs rs_source 0 dc {vdd} pwl(0 {vdd} {t_eval+20n} {vdd} {t_eval+25n} 0 {t_back} 0 {t_back+5n} {vdd})
+vrsb rsb_source 0 dc 0 pwl(0 0 {t_eval+20n} 0 {t_eval+25n} {vdd} {t_back} {vdd} {t_back+5n} 0)
 vpre pre_source 0 dc 0 pwl(0 {vdd} {t_preset} {vdd} {t_preset+5n} 0)
 vpreb preb_source 0 dc {vdd} pwl(0 0 {t_preset} 0 {t_preset+5n} {vdd})
 rtrk trk_source trk 1k
@@ -27,11 +28,11 @@ rpreb preb_source presetb 1k
 
 * bias, reference filter and a comparator-like load on ICMP
 xbias avdd 0 iota icmp bias_cgm
-xfilter vref vreff trk trkb avdd 0 vref_filter
+xfilter vref vreff vrefc trk trkb preset presetb avdd 0 vref_filter
 xcmp_ref icmp icmp avdd avdd sg13_hv_pmos w=2u l=4u ng=1
 
 * charge amplifier, OUTP fed back onto VG through the reset switch
-xdut avdd 0 vreff inn outp outn vreff iota rs rsb preset presetb ota_fc
+xdut avdd 0 vreff inn outp outn vrefc iota rs rsb preset presetb ota_fc
 xreset avdd 0 outp vg rs rsb reset_switch
 vbreak vg inn dc 0 ac 0
 
@@ -86,15 +87,17 @@ xstray4 vg 0 cap_cmim w=57.6u l=57.6u
 xarray1 vg vref cap_cmim w=55.9u l=55.9u
 xarray2 vg vref cap_cmim w=55.9u l=55.9u
 xsensor vg exc cap_cmim w=51.6u l=51.6u
-vexc exc_source 0 dc 0 pwl(0 0 8u 0 8.005u 10m)
+vexc exc_source 0 dc 0 pwl(0 0 6.1u 0 6.105u 10m 8.9u 10m 8.905u 0)
 rexc exc_source exc 100
 
-* Hold the CMFB control node at its switched-capacitor balance for the operating point only.
-* The aid is open in the transient (raid) and behind 1 TH in the AC runs.
+* Pin the operating point of the AC runs to the settled transient. The aid holds the CMFB control
+* node so that the output common mode and VCTRL take the values that the transient settled to; it is
+* open in the transient (raid) and behind 1 TH in the AC runs.
+vpin_cm pin_cm 0 dc 0
+vpin_ctrl pin_ctrl 0 dc 0
 laid xdut.vctrl aid_mid 1e12
 raid aid_mid aid 1e15
-baid aid 0 v=0.5*v(outp)+0.5*v(outn)-v(vreff)+v(xdut.vbn)
-
+baid aid 0 v=0.5*v(outp)+0.5*v(outn)-v(pin_cm)+v(pin_ctrl)
 * Break the common-mode loop at the sinks' transconductance (Bode's return ratio).
 * The sinks' own gm is cancelled in AC by bcan, and itest injects in its place.
 ebuffer ctrl_copy 0 xdut.vctrl 0 1
@@ -109,36 +112,52 @@ itest4 xdut.foldp 0 dc 0 ac 0
 .control
 set num_threads=1
 
-* settle in precharge after the preset
-tran 5n 6u
-let last = length(time) - 1
-let outp_end = v(outp)[last]
-let outn_end = v(outn)[last]
-let vg_end = v(vg)[last]
-let ctrl_end = v(xdut.vctrl)[last]
-set outp_end = $&outp_end
-set outn_end = $&outn_end
-set vg_end = $&vg_end
-set ctrl_end = $&ctrl_end
+* preset, precharge, one evaluate with a 10 mV EXC step, precharge again
+tran 10n 14u
+meas tran outp_pre find v(outp) at=5.9u
+meas tran outn_pre find v(outn) at=5.9u
+meas tran vreff_pre find v(vreff) at=5.9u
+meas tran vg_pre find v(vg) at=5.9u
+meas tran ctrl_pre find v(xdut.vctrl) at=5.9u
+meas tran outp_end find v(outp) at=13.9u
+meas tran outn_end find v(outn) at=13.9u
+meas tran vreff_end find v(vreff) at=13.9u
+let cm_error_preset_mv = 1e3*((outp_pre + outn_pre)/2 - vreff_pre)
+let cm_error_mv = 1e3*((outp_end + outn_end)/2 - vreff_end)
+let cm_pre = (outp_pre + outn_pre)/2
+set outp_pre = $&outp_pre
+set outn_pre = $&outn_pre
+set vg_pre = $&vg_pre
+set ctrl_pre = $&ctrl_pre
 
-* compare the operating point of the AC runs with the settled transient
+* evaluate time constant from the EXC step
+meas tran outp_start find v(outp) at=6.09u
+meas tran outp_final find v(outp) at=8.8u
+let level_half = outp_start + 0.5*(outp_final - outp_start)
+let level_tenth = outp_start + 0.9*(outp_final - outp_start)
+meas tran t_half when v(outp)=$&level_half td=6.1u
+meas tran t_tenth when v(outp)=$&level_tenth td=6.1u
+let tau_eval_us = 1e6*(t_tenth - t_half)/log(5)
+print cm_error_preset_mv cm_error_mv tau_eval_us
+
+* operating point of the AC runs, pinned to the precharge at 5.9 us
+alter vpin_cm dc = $&cm_pre
+alter vpin_ctrl dc = $ctrl_pre
 alter raid 1
 op
-let error_outp = abs(v(outp) - $outp_end)
-let error_outn = abs(v(outn) - $outn_end)
-let error_vg = abs(v(vg) - $vg_end)
-let error_ctrl = abs(v(xdut.vctrl) - $ctrl_end)
+let error_outp = abs(v(outp) - $outp_pre)
+let error_outn = abs(v(outn) - $outn_pre)
+let error_vg = abs(v(vg) - $vg_pre)
+let error_ctrl = abs(v(xdut.vctrl) - $ctrl_pre)
 compose op_errors values $&error_outp $&error_outn $&error_vg $&error_ctrl
 let op_error_mv = 1e3*vecmax(op_errors)
-print op_error_mv error_outp error_outn error_vg error_ctrl
-print v(outp) v(outn) v(vg) v(xdut.vctrl) v(vreff) v(iota)
-echo $outp_end $outn_end $vg_end $ctrl_end
+print op_error_mv
 let gm_sink = (@n.xdut.xm3.nsg13_hv_nmos[gm] + @n.xdut.xm4.nsg13_hv_nmos[gm])/2
 set gm_sink = $&gm_sink
 
 * differential loop, broken at INN
 alter @vbreak[acmag] = 1
-ac dec 20 10 1g
+ac dec 10 10 1g
 let loop_dm = -v(vg)/v(inn)
 let loop_dm_db = db(loop_dm)
 let loop_dm_deg = 180*cph(loop_dm)/pi
@@ -155,7 +174,7 @@ alter @vbreak[acmag] = 0
 alter vgm dc = $gm_sink
 alter @itest3[acmag] = 1
 alter @itest4[acmag] = 1
-ac dec 20 10 1g
+ac dec 10 10 1g
 let loop_cm = -$gm_sink*v(xdut.vctrl)
 let loop_cm_db = db(loop_cm)
 let loop_cm_deg = 180*cph(loop_cm)/pi
@@ -164,20 +183,6 @@ meas ac phase_cm find loop_cm_deg at=ugf_cm
 let pm_cm_deg = 180 + phase_cm
 let ugf_cm_mhz = ugf_cm/1e6
 print pm_cm_deg ugf_cm_mhz
-
-* evaluate: open the reset switch, then step EXC by 10 mV
-alter vgm dc = 0
-alter @itest3[acmag] = 0
-alter @itest4[acmag] = 0
-alter raid 1e15
-tran 5n 12u
-meas tran outp_start find v(outp) at=7.99u
-meas tran outp_final find v(outp) at=12u
-let level_half = outp_start + 0.5*(outp_final - outp_start)
-let level_tenth = outp_start + 0.9*(outp_final - outp_start)
-meas tran t_half when v(outp)=level_half td=8u
-meas tran t_tenth when v(outp)=level_tenth td=8u
-let tau_eval_us = 1e6*(t_tenth - t_half)/log(5)
-print tau_eval_us
+rusage time
 .endc
 .end

@@ -46,24 +46,24 @@ C {devices/lab_pin.sym} 980 30 0 1 {name=l4_S lab=VSS}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l4_B lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M5 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l5_D lab=OUTN}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l5_G lab=VBNCM}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l5_G lab=VBNC}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l5_S lab=FOLDN}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l5_B lab=VSS}
 T {NMOS cascode} 1180 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l6_D lab=OUTP}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l6_G lab=VBNCM}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l6_G lab=VBNC}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l6_S lab=FOLDP}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l6_B lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=M7 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l7_D lab=OUTN}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l7_G lab=VBPCM}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l7_G lab=VBPC}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l7_S lab=SRCN}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l7_B lab=AVDD}
 T {PMOS cascode} 1660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l8_D lab=OUTP}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l8_G lab=VBPCM}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l8_G lab=VBPC}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l8_S lab=SRCP}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8_B lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 0 {name=M9 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 500 570 0 1 {name=l26_D lab=RAP}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l26_G lab=PH}
 C {devices/lab_pin.sym} 500 630 0 1 {name=l26_S lab=OUTP}
 C {devices/lab_pin.sym} 500 600 0 1 {name=l26_B lab=VSS}
-T {refresh} 460 640 0 0 0.2 0.2 {}
+T {refresh, output side; charge left on RA returns to a driven node} 460 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MS1P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 630 0 1 {name=l27_D lab=RAP}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l27_G lab=PHB}
@@ -176,73 +176,79 @@ C {devices/lab_pin.sym} 1220 630 0 1 {name=l29_D lab=RAN}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l29_G lab=PHB}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l29_S lab=OUTN}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l29_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=MS3N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 570 0 1 {name=l30_D lab=RBP}
-C {devices/lab_pin.sym} 1420 600 0 0 {name=l30_G lab=PH}
-C {devices/lab_pin.sym} 1460 630 0 1 {name=l30_S lab=VCTRL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=MS5N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 570 0 1 {name=l30_D lab=RAP}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l30_G lab=PHB}
+C {devices/lab_pin.sym} 1460 630 0 1 {name=l30_S lab=VCM}
 C {devices/lab_pin.sym} 1460 600 0 1 {name=l30_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MS3P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 630 0 1 {name=l31_D lab=RBP}
-C {devices/lab_pin.sym} 1660 600 0 0 {name=l31_G lab=PHB}
-C {devices/lab_pin.sym} 1700 570 0 1 {name=l31_S lab=VCTRL}
+T {sample from the reference node, never from the held VREFF} 1420 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MS5P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 630 0 1 {name=l31_D lab=RAP}
+C {devices/lab_pin.sym} 1660 600 0 0 {name=l31_G lab=PH}
+C {devices/lab_pin.sym} 1700 570 0 1 {name=l31_S lab=VCM}
 C {devices/lab_pin.sym} 1700 600 0 1 {name=l31_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MS4N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l32_D lab=RBN}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l32_G lab=PH}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l32_S lab=VCTRL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MS6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l32_D lab=RAN}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l32_G lab=PHB}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l32_S lab=VCM}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l32_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=MS4P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 830 0 1 {name=l33_D lab=RBN}
-C {devices/lab_pin.sym} 220 800 0 0 {name=l33_G lab=PHB}
-C {devices/lab_pin.sym} 260 770 0 1 {name=l33_S lab=VCTRL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=MS6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 830 0 1 {name=l33_D lab=RAN}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l33_G lab=PH}
+C {devices/lab_pin.sym} 260 770 0 1 {name=l33_S lab=VCM}
 C {devices/lab_pin.sym} 260 800 0 1 {name=l33_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=MS5N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 770 0 1 {name=l34_D lab=RAP}
-C {devices/lab_pin.sym} 460 800 0 0 {name=l34_G lab=PHB}
-C {devices/lab_pin.sym} 500 830 0 1 {name=l34_S lab=VCM}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=MS3 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 770 0 1 {name=l34_D lab=RBP}
+C {devices/lab_pin.sym} 460 800 0 0 {name=l34_G lab=PH}
+C {devices/lab_pin.sym} 500 830 0 1 {name=l34_S lab=VCTRL}
 C {devices/lab_pin.sym} 500 800 0 1 {name=l34_B lab=VSS}
-T {sample from the reference node, never from the held VREFF} 460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 800 0 0 {name=MS5P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 830 0 1 {name=l35_D lab=RAP}
-C {devices/lab_pin.sym} 700 800 0 0 {name=l35_G lab=PH}
-C {devices/lab_pin.sym} 740 770 0 1 {name=l35_S lab=VCM}
-C {devices/lab_pin.sym} 740 800 0 1 {name=l35_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=MS6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 770 0 1 {name=l36_D lab=RAN}
-C {devices/lab_pin.sym} 940 800 0 0 {name=l36_G lab=PHB}
-C {devices/lab_pin.sym} 980 830 0 1 {name=l36_S lab=VCM}
+T {control side NMOS near 0.9 V, two minimum-width fingers, 0.5 um long so that a one-finger dummy takes back the charge that lands on the isolated node} 460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MD3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 770 0 1 {name=l35_D lab=VCTRL}
+C {devices/lab_pin.sym} 700 800 0 0 {name=l35_G lab=PHB}
+C {devices/lab_pin.sym} 740 830 0 1 {name=l35_S lab=VCTRL}
+C {devices/lab_pin.sym} 740 800 0 1 {name=l35_B lab=VSS}
+T {dummy of MS3} 700 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=MS4 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 770 0 1 {name=l36_D lab=RBN}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l36_G lab=PH}
+C {devices/lab_pin.sym} 980 830 0 1 {name=l36_S lab=VCTRL}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l36_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MS6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l37_D lab=RAN}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l37_G lab=PH}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l37_S lab=VCM}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l37_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=MS7N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MD4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l37_D lab=VCTRL}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l37_G lab=PHB}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l37_S lab=VCTRL}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l37_B lab=VSS}
+T {dummy of MS4} 1180 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=MS7 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 770 0 1 {name=l38_D lab=RBP}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l38_G lab=PHB}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l38_S lab=VBN}
 C {devices/lab_pin.sym} 1460 800 0 1 {name=l38_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 800 0 0 {name=MS7P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 830 0 1 {name=l39_D lab=RBP}
+T {as MS3} 1420 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MD7 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 770 0 1 {name=l39_D lab=RBP}
 C {devices/lab_pin.sym} 1660 800 0 0 {name=l39_G lab=PH}
-C {devices/lab_pin.sym} 1700 770 0 1 {name=l39_S lab=VBN}
-C {devices/lab_pin.sym} 1700 800 0 1 {name=l39_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MS8N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l39_S lab=RBP}
+C {devices/lab_pin.sym} 1700 800 0 1 {name=l39_B lab=VSS}
+T {dummy of MS7, on the plate that carries the charge to VCTRL} 1660 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MS8 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l40_D lab=RBN}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l40_G lab=PHB}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l40_S lab=VBN}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l40_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=MS8P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 1030 0 1 {name=l41_D lab=RBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1000 0 0 {name=MD8 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 970 0 1 {name=l41_D lab=RBN}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l41_G lab=PH}
-C {devices/lab_pin.sym} 260 970 0 1 {name=l41_S lab=VBN}
-C {devices/lab_pin.sym} 260 1000 0 1 {name=l41_B lab=AVDD}
+C {devices/lab_pin.sym} 260 1030 0 1 {name=l41_S lab=RBN}
+C {devices/lab_pin.sym} 260 1000 0 1 {name=l41_B lab=VSS}
+T {dummy of MS8} 220 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 1000 0 0 {name=MP1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 970 0 1 {name=l42_D lab=OUTP}
 C {devices/lab_pin.sym} 460 1000 0 0 {name=l42_G lab=PRESET}
 C {devices/lab_pin.sym} 500 1030 0 1 {name=l42_S lab=VCM}
 C {devices/lab_pin.sym} 500 1000 0 1 {name=l42_B lab=VSS}
-T {preset} 460 1040 0 0 0.2 0.2 {}
+T {preset with the OTA running, so that every node is at its operating point when the CMFB charge is frozen} 460 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 1000 0 0 {name=MP1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1030 0 1 {name=l43_D lab=OUTP}
 C {devices/lab_pin.sym} 700 1000 0 0 {name=l43_G lab=PRESETB}
@@ -258,100 +264,64 @@ C {devices/lab_pin.sym} 1220 1030 0 1 {name=l45_D lab=OUTN}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l45_G lab=PRESETB}
 C {devices/lab_pin.sym} 1220 970 0 1 {name=l45_S lab=VCM}
 C {devices/lab_pin.sym} 1220 1000 0 1 {name=l45_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=MP3N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=MP3 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 970 0 1 {name=l46_D lab=VCTRL}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l46_G lab=PRESET}
 C {devices/lab_pin.sym} 1460 1030 0 1 {name=l46_S lab=VBN}
 C {devices/lab_pin.sym} 1460 1000 0 1 {name=l46_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1000 0 0 {name=MP3P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1030 0 1 {name=l47_D lab=VCTRL}
+T {as MS3} 1420 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=MD9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 970 0 1 {name=l47_D lab=VCTRL}
 C {devices/lab_pin.sym} 1660 1000 0 0 {name=l47_G lab=PRESETB}
-C {devices/lab_pin.sym} 1700 970 0 1 {name=l47_S lab=VBN}
-C {devices/lab_pin.sym} 1700 1000 0 1 {name=l47_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MP6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l48_D lab=VBNC}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l48_G lab=PRESETB}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l48_S lab=VBNCM}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l48_B lab=VSS}
-T {cascodes off in preset} -20 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 1200 0 0 {name=MP6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 1230 0 1 {name=l49_D lab=VBNC}
-C {devices/lab_pin.sym} 220 1200 0 0 {name=l49_G lab=PRESET}
-C {devices/lab_pin.sym} 260 1170 0 1 {name=l49_S lab=VBNCM}
-C {devices/lab_pin.sym} 260 1200 0 1 {name=l49_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1200 0 0 {name=MP4 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 1170 0 1 {name=l50_D lab=VBNCM}
-C {devices/lab_pin.sym} 460 1200 0 0 {name=l50_G lab=PRESET}
-C {devices/lab_pin.sym} 500 1230 0 1 {name=l50_S lab=VSS}
-C {devices/lab_pin.sym} 500 1200 0 1 {name=l50_B lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=MP7N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1170 0 1 {name=l51_D lab=VBPC}
-C {devices/lab_pin.sym} 700 1200 0 0 {name=l51_G lab=PRESETB}
-C {devices/lab_pin.sym} 740 1230 0 1 {name=l51_S lab=VBPCM}
-C {devices/lab_pin.sym} 740 1200 0 1 {name=l51_B lab=VSS}
-T {gate only the output cascodes, so that the replica keeps VBN in preset} 700 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MP7P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 1230 0 1 {name=l52_D lab=VBPC}
-C {devices/lab_pin.sym} 940 1200 0 0 {name=l52_G lab=PRESET}
-C {devices/lab_pin.sym} 980 1170 0 1 {name=l52_S lab=VBPCM}
-C {devices/lab_pin.sym} 980 1200 0 1 {name=l52_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MP5 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l53_D lab=VBPCM}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l53_G lab=PRESETB}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l53_S lab=AVDD}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l53_B lab=AVDD}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l54_c0 lab=TAIL}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l54_c1 lab=VSS}
-T {2 fF estimated wire load on every internal net} -20 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 1400 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1370 0 0 {name=l55_c0 lab=FOLDN}
-C {devices/lab_pin.sym} 240 1430 0 0 {name=l55_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 1400 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 480 1370 0 0 {name=l56_c0 lab=FOLDP}
-C {devices/lab_pin.sym} 480 1430 0 0 {name=l56_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 1400 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 720 1370 0 0 {name=l57_c0 lab=SRCN}
-C {devices/lab_pin.sym} 720 1430 0 0 {name=l57_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1400 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 960 1370 0 0 {name=l58_c0 lab=SRCP}
-C {devices/lab_pin.sym} 960 1430 0 0 {name=l58_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=l59_c0 lab=VCTRL}
-C {devices/lab_pin.sym} 1200 1430 0 0 {name=l59_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1440 1400 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1370 0 0 {name=l60_c0 lab=VBNCM}
-C {devices/lab_pin.sym} 1440 1430 0 0 {name=l60_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1680 1400 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1370 0 0 {name=l61_c0 lab=VBPCM}
-C {devices/lab_pin.sym} 1680 1430 0 0 {name=l61_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l62_c0 lab=VBNC}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l62_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 1600 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1570 0 0 {name=l63_c0 lab=VBPC}
-C {devices/lab_pin.sym} 240 1630 0 0 {name=l63_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 1600 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 480 1570 0 0 {name=l64_c0 lab=VBN}
-C {devices/lab_pin.sym} 480 1630 0 0 {name=l64_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 1600 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 720 1570 0 0 {name=l65_c0 lab=TAILR}
-C {devices/lab_pin.sym} 720 1630 0 0 {name=l65_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1600 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 960 1570 0 0 {name=l66_c0 lab=FOLDR}
-C {devices/lab_pin.sym} 960 1630 0 0 {name=l66_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 1600 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l67_c0 lab=SRCR}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l67_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1440 1600 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1570 0 0 {name=l68_c0 lab=RAP}
-C {devices/lab_pin.sym} 1440 1630 0 0 {name=l68_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1680 1600 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1570 0 0 {name=l69_c0 lab=RBP}
-C {devices/lab_pin.sym} 1680 1630 0 0 {name=l69_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l70_c0 lab=RAN}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l70_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 1800 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1770 0 0 {name=l71_c0 lab=RBN}
-C {devices/lab_pin.sym} 240 1830 0 0 {name=l71_c1 lab=VSS}
+C {devices/lab_pin.sym} 1700 1030 0 1 {name=l47_S lab=VCTRL}
+C {devices/lab_pin.sym} 1700 1000 0 1 {name=l47_B lab=VSS}
+T {dummy of MP3} 1660 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l48_c0 lab=TAIL}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l48_c1 lab=VSS}
+T {2 fF estimated wire load on every internal net} -20 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 1200 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 240 1170 0 0 {name=l49_c0 lab=FOLDN}
+C {devices/lab_pin.sym} 240 1230 0 0 {name=l49_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 1200 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 480 1170 0 0 {name=l50_c0 lab=FOLDP}
+C {devices/lab_pin.sym} 480 1230 0 0 {name=l50_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 1200 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l51_c0 lab=SRCN}
+C {devices/lab_pin.sym} 720 1230 0 0 {name=l51_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 960 1170 0 0 {name=l52_c0 lab=SRCP}
+C {devices/lab_pin.sym} 960 1230 0 0 {name=l52_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l53_c0 lab=VCTRL}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=l53_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 1200 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1170 0 0 {name=l54_c0 lab=VBNC}
+C {devices/lab_pin.sym} 1440 1230 0 0 {name=l54_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1680 1200 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1170 0 0 {name=l55_c0 lab=VBPC}
+C {devices/lab_pin.sym} 1680 1230 0 0 {name=l55_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l56_c0 lab=VBN}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l56_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 1400 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 240 1370 0 0 {name=l57_c0 lab=TAILR}
+C {devices/lab_pin.sym} 240 1430 0 0 {name=l57_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 1400 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 480 1370 0 0 {name=l58_c0 lab=FOLDR}
+C {devices/lab_pin.sym} 480 1430 0 0 {name=l58_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 1400 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 720 1370 0 0 {name=l59_c0 lab=SRCR}
+C {devices/lab_pin.sym} 720 1430 0 0 {name=l59_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 1400 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 960 1370 0 0 {name=l60_c0 lab=RAP}
+C {devices/lab_pin.sym} 960 1430 0 0 {name=l60_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1370 0 0 {name=l61_c0 lab=RBP}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=l61_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 1400 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1370 0 0 {name=l62_c0 lab=RAN}
+C {devices/lab_pin.sym} 1440 1430 0 0 {name=l62_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1680 1400 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1370 0 0 {name=l63_c0 lab=RBN}
+C {devices/lab_pin.sym} 1680 1430 0 0 {name=l63_c1 lab=VSS}
