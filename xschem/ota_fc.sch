@@ -225,103 +225,81 @@ C {devices/lab_pin.sym} 1460 770 0 1 {name=l38_D lab=RBP}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l38_G lab=PHB}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l38_S lab=VBN}
 C {devices/lab_pin.sym} 1460 800 0 1 {name=l38_B lab=VSS}
-T {as MS3} 1420 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MD7 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 770 0 1 {name=l39_D lab=RBP}
-C {devices/lab_pin.sym} 1660 800 0 0 {name=l39_G lab=PH}
-C {devices/lab_pin.sym} 1700 830 0 1 {name=l39_S lab=RBP}
+T {as MS3 but with no dummy: RB floats when it opens, so its charge goes to VBN} 1420 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MS8 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 770 0 1 {name=l39_D lab=RBN}
+C {devices/lab_pin.sym} 1660 800 0 0 {name=l39_G lab=PHB}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l39_S lab=VBN}
 C {devices/lab_pin.sym} 1700 800 0 1 {name=l39_B lab=VSS}
-T {dummy of MS7, on the plate that carries the charge to VCTRL} 1660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MS8 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l40_D lab=RBN}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l40_G lab=PHB}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l40_S lab=VBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MP2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l40_D lab=OUTN}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l40_G lab=PRESET}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l40_S lab=VCM}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l40_B lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 1000 0 0 {name=MD8 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 970 0 1 {name=l41_D lab=RBN}
-C {devices/lab_pin.sym} 220 1000 0 0 {name=l41_G lab=PH}
-C {devices/lab_pin.sym} 260 1030 0 1 {name=l41_S lab=RBN}
-C {devices/lab_pin.sym} 260 1000 0 1 {name=l41_B lab=VSS}
-T {dummy of MS8} 220 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1000 0 0 {name=MP1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 970 0 1 {name=l42_D lab=OUTP}
+T {preset OUTN alone with the OTA running; OUTP stays in its own loop through VG, so that nothing fights the OTA} -20 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=MP2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1030 0 1 {name=l41_D lab=OUTN}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l41_G lab=PRESETB}
+C {devices/lab_pin.sym} 260 970 0 1 {name=l41_S lab=VCM}
+C {devices/lab_pin.sym} 260 1000 0 1 {name=l41_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1000 0 0 {name=MP3 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 970 0 1 {name=l42_D lab=VCTRL}
 C {devices/lab_pin.sym} 460 1000 0 0 {name=l42_G lab=PRESET}
-C {devices/lab_pin.sym} 500 1030 0 1 {name=l42_S lab=VCM}
+C {devices/lab_pin.sym} 500 1030 0 1 {name=l42_S lab=VBN}
 C {devices/lab_pin.sym} 500 1000 0 1 {name=l42_B lab=VSS}
-T {preset with the OTA running, so that every node is at its operating point when the CMFB charge is frozen} 460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1000 0 0 {name=MP1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1030 0 1 {name=l43_D lab=OUTP}
+T {as MS3} 460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MD9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 970 0 1 {name=l43_D lab=VCTRL}
 C {devices/lab_pin.sym} 700 1000 0 0 {name=l43_G lab=PRESETB}
-C {devices/lab_pin.sym} 740 970 0 1 {name=l43_S lab=VCM}
-C {devices/lab_pin.sym} 740 1000 0 1 {name=l43_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1000 0 0 {name=MP2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 970 0 1 {name=l44_D lab=OUTN}
-C {devices/lab_pin.sym} 940 1000 0 0 {name=l44_G lab=PRESET}
-C {devices/lab_pin.sym} 980 1030 0 1 {name=l44_S lab=VCM}
-C {devices/lab_pin.sym} 980 1000 0 1 {name=l44_B lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MP2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l45_D lab=OUTN}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l45_G lab=PRESETB}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l45_S lab=VCM}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l45_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=MP3 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 970 0 1 {name=l46_D lab=VCTRL}
-C {devices/lab_pin.sym} 1420 1000 0 0 {name=l46_G lab=PRESET}
-C {devices/lab_pin.sym} 1460 1030 0 1 {name=l46_S lab=VBN}
-C {devices/lab_pin.sym} 1460 1000 0 1 {name=l46_B lab=VSS}
-T {as MS3} 1420 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=MD9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 970 0 1 {name=l47_D lab=VCTRL}
-C {devices/lab_pin.sym} 1660 1000 0 0 {name=l47_G lab=PRESETB}
-C {devices/lab_pin.sym} 1700 1030 0 1 {name=l47_S lab=VCTRL}
-C {devices/lab_pin.sym} 1700 1000 0 1 {name=l47_B lab=VSS}
-T {dummy of MP3} 1660 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 740 1030 0 1 {name=l43_S lab=VCTRL}
+C {devices/lab_pin.sym} 740 1000 0 1 {name=l43_B lab=VSS}
+T {dummy of MP3} 700 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l48_c0 lab=TAIL}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l48_c1 lab=VSS}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l44_c0 lab=TAIL}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l44_c1 lab=VSS}
 T {2 fF estimated wire load on every internal net} -20 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 240 1200 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1170 0 0 {name=l49_c0 lab=FOLDN}
-C {devices/lab_pin.sym} 240 1230 0 0 {name=l49_c1 lab=VSS}
+C {devices/lab_pin.sym} 240 1170 0 0 {name=l45_c0 lab=FOLDN}
+C {devices/lab_pin.sym} 240 1230 0 0 {name=l45_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 480 1200 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 480 1170 0 0 {name=l50_c0 lab=FOLDP}
-C {devices/lab_pin.sym} 480 1230 0 0 {name=l50_c1 lab=VSS}
+C {devices/lab_pin.sym} 480 1170 0 0 {name=l46_c0 lab=FOLDP}
+C {devices/lab_pin.sym} 480 1230 0 0 {name=l46_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 720 1200 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 720 1170 0 0 {name=l51_c0 lab=SRCN}
-C {devices/lab_pin.sym} 720 1230 0 0 {name=l51_c1 lab=VSS}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l47_c0 lab=SRCN}
+C {devices/lab_pin.sym} 720 1230 0 0 {name=l47_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 960 1170 0 0 {name=l52_c0 lab=SRCP}
-C {devices/lab_pin.sym} 960 1230 0 0 {name=l52_c1 lab=VSS}
+C {devices/lab_pin.sym} 960 1170 0 0 {name=l48_c0 lab=SRCP}
+C {devices/lab_pin.sym} 960 1230 0 0 {name=l48_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l53_c0 lab=VCTRL}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l53_c1 lab=VSS}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l49_c0 lab=VCTRL}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=l49_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1440 1200 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1170 0 0 {name=l54_c0 lab=VBNC}
-C {devices/lab_pin.sym} 1440 1230 0 0 {name=l54_c1 lab=VSS}
+C {devices/lab_pin.sym} 1440 1170 0 0 {name=l50_c0 lab=VBNC}
+C {devices/lab_pin.sym} 1440 1230 0 0 {name=l50_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1680 1200 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1170 0 0 {name=l55_c0 lab=VBPC}
-C {devices/lab_pin.sym} 1680 1230 0 0 {name=l55_c1 lab=VSS}
+C {devices/lab_pin.sym} 1680 1170 0 0 {name=l51_c0 lab=VBPC}
+C {devices/lab_pin.sym} 1680 1230 0 0 {name=l51_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l56_c0 lab=VBN}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l56_c1 lab=VSS}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l52_c0 lab=VBN}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l52_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 240 1400 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1370 0 0 {name=l57_c0 lab=TAILR}
-C {devices/lab_pin.sym} 240 1430 0 0 {name=l57_c1 lab=VSS}
+C {devices/lab_pin.sym} 240 1370 0 0 {name=l53_c0 lab=TAILR}
+C {devices/lab_pin.sym} 240 1430 0 0 {name=l53_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 480 1400 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 480 1370 0 0 {name=l58_c0 lab=FOLDR}
-C {devices/lab_pin.sym} 480 1430 0 0 {name=l58_c1 lab=VSS}
+C {devices/lab_pin.sym} 480 1370 0 0 {name=l54_c0 lab=FOLDR}
+C {devices/lab_pin.sym} 480 1430 0 0 {name=l54_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 720 1400 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 720 1370 0 0 {name=l59_c0 lab=SRCR}
-C {devices/lab_pin.sym} 720 1430 0 0 {name=l59_c1 lab=VSS}
+C {devices/lab_pin.sym} 720 1370 0 0 {name=l55_c0 lab=SRCR}
+C {devices/lab_pin.sym} 720 1430 0 0 {name=l55_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 960 1400 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 960 1370 0 0 {name=l60_c0 lab=RAP}
-C {devices/lab_pin.sym} 960 1430 0 0 {name=l60_c1 lab=VSS}
+C {devices/lab_pin.sym} 960 1370 0 0 {name=l56_c0 lab=RAP}
+C {devices/lab_pin.sym} 960 1430 0 0 {name=l56_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=l61_c0 lab=RBP}
-C {devices/lab_pin.sym} 1200 1430 0 0 {name=l61_c1 lab=VSS}
+C {devices/lab_pin.sym} 1200 1370 0 0 {name=l57_c0 lab=RBP}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=l57_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1440 1400 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1370 0 0 {name=l62_c0 lab=RAN}
-C {devices/lab_pin.sym} 1440 1430 0 0 {name=l62_c1 lab=VSS}
+C {devices/lab_pin.sym} 1440 1370 0 0 {name=l58_c0 lab=RAN}
+C {devices/lab_pin.sym} 1440 1430 0 0 {name=l58_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1680 1400 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1370 0 0 {name=l63_c0 lab=RBN}
-C {devices/lab_pin.sym} 1680 1430 0 0 {name=l63_c1 lab=VSS}
+C {devices/lab_pin.sym} 1680 1370 0 0 {name=l59_c0 lab=RBN}
+C {devices/lab_pin.sym} 1680 1430 0 0 {name=l59_c1 lab=VSS}
