@@ -48,7 +48,7 @@ xsensor vg 0 cap_cmim w=51.6u l=51.6u
 
 .control
 set num_threads=1
-tran 20n 45u
+tran 10n 45u
 
 * bias start: the last time the OTA reference current is more than 10% off its final value
 meas tran iota_final find i(viota) at=44.9u

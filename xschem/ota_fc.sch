@@ -130,12 +130,12 @@ C {devices/lab_pin.sym} 740 370 0 1 {name=l19_D lab=VBNC}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l19_G lab=VBNC}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l19_S lab=VSS}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l19_B lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 400 0 0 {name=MB7 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 400 0 0 {name=MB7 l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 370 0 1 {name=l20_D lab=VBPC}
-C {devices/lab_pin.sym} 940 400 0 0 {name=l20_G lab=VBN}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l20_G lab=VBNC}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l20_S lab=VSS}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l20_B lab=VSS}
-T {cascode bias} 940 440 0 0 0.2 0.2 {}
+T {copy of MB6, 1 uA into MB8; taken from VBNC, not VBN, because VBN depends on VBPC through the replica and the loop can start in a low state} 940 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MB8 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l21_D lab=VBPC}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l21_G lab=VBPC}
