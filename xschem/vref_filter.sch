@@ -21,12 +21,12 @@ C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l1_c0 lab=VREFC}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l1_c1 lab=VSS}
 T {2 pF of its own, so that the CMFB refresh settles in 0.7 us and never draws on VREFF} 220 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=M1 l=0.45u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=M1 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l2_D lab=VREFC}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l2_G lab=TRK}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l2_S lab=VREFF}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l2_B lab=VSS}
-T {hold switch, two minimum fingers to keep its charge small} 460 40 0 0 0.2 0.2 {}
+T {hold switch, two minimum-width fingers to keep its charge small, 0.5 um long so that the one-finger dummy M2 takes back its share at every corner} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=M2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l3_D lab=VREFF}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l3_G lab=TRKB}
