@@ -1,4 +1,4 @@
-Comparator decision time, kickback, current and offset
+Comparator decision, offset, gain, recovery and current
 .include ../build/xschem/comparator.spice
 
 * apply supplies and the bias sink
@@ -6,111 +6,222 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 iref iref 0 5u
 
-* drive +1 mV then -1 mV at VREF
-* The 1 MOhm source and 1 pF let the kickback charge show as a voltage, as on the OTA outputs.
-vcm cm 0 {vref}
-vp inp_src cm pwl(0 0.5m 12u 0.5m 12.01u -0.5m)
-vn cm inn_src pwl(0 0.5m 12u 0.5m 12.01u -0.5m)
-voffset inp_drive inp_src 0
-rinp inp_drive inp 1meg
-rinn inn_src inn 1meg
+* strobe from a DVDD gate, every 5 us
+vstb stb_src 0 pulse(0 {dvdd} 2.5u 0.5n 0.5n 2.5u 5u)
+rstb stb_src stb 2k
+
+* set common mode and difference during each low strobe
+* The strobes are: one to settle, +-1 mV at 0.6, 1.0 and 1.4 V, full scale up with a 1 mV
+* decision after it, full scale down with a 1 mV decision after it, then a six-step offset search
+* at 0.6, 1.0 and 1.4 V.
+vcm cm 0 pwl(0u 1 5.1u 1 5.12u 0.6 10.1u 0.6 10.12u 0.6 15.1u 0.6
++ 15.12u 1 20.1u 1 20.12u 1 25.1u 1 25.12u 1.4 30.1u 1.4
++ 30.12u 1.4 35.1u 1.4 35.12u 1.26 40.1u 1.26 40.12u 1 45.1u 1
++ 45.12u 1.26 50.1u 1.26 50.12u 1 55.1u 1 55.12u 0.6 85.1u 0.6
++ 85.12u 1 115.1u 1 115.12u 1.4)
+vvd vd 0 pwl(0u 0.001 5.1u 0.001 5.12u 0.001 10.1u 0.001 10.12u -0.001 15.1u -0.001
++ 15.12u 0.001 20.1u 0.001 20.12u -0.001 25.1u -0.001 25.12u 0.001 30.1u 0.001
++ 30.12u -0.001 35.1u -0.001 35.12u 2.42 40.1u 2.42 40.12u -0.001 45.1u -0.001
++ 45.12u -2.42 50.1u -2.42 50.12u 0.001 55.1u 0.001 55.12u 0 85.1u 0
++ 85.12u 0 115.1u 0 115.12u 0)
+
+* step the offset search after each decision
+* Each window carries one step in volts, and its 190 ns area on 190 nF moves VS by that step,
+* down when OUT is high.
+vwin win 0 pwl(0 0 58u 0 58.01u 0.002 58.19u 0.002 58.2u 0 63u 0
++ 63.01u 0.001 63.19u 0.001 63.2u 0 68u 0 68.01u 0.0005 68.19u 0.0005
++ 68.2u 0 73u 0 73.01u 0.00025 73.19u 0.00025 73.2u 0 78u 0
++ 78.01u 0.000125 78.19u 0.000125 78.2u 0 83u 0 83.01u 6.25e-05 83.19u 6.25e-05
++ 83.2u 0 88u 0 88.01u 0.002 88.19u 0.002 88.2u 0 93u 0
++ 93.01u 0.001 93.19u 0.001 93.2u 0 98u 0 98.01u 0.0005 98.19u 0.0005
++ 98.2u 0 103u 0 103.01u 0.00025 103.19u 0.00025 103.2u 0 108u 0
++ 108.01u 0.000125 108.19u 0.000125 108.2u 0 113u 0 113.01u 6.25e-05 113.19u 6.25e-05
++ 113.2u 0 118u 0 118.01u 0.002 118.19u 0.002 118.2u 0 123u 0
++ 123.01u 0.001 123.19u 0.001 123.2u 0 128u 0 128.01u 0.0005 128.19u 0.0005
++ 128.2u 0 133u 0 133.01u 0.00025 133.19u 0.00025 133.2u 0 138u 0
++ 138.01u 0.000125 138.19u 0.000125 138.2u 0 143u 0 143.01u 6.25e-05 143.19u 6.25e-05
++ 143.2u 0)
+bsearch 0 vs i = v(win) * (v(out) > {dvdd/2} ? -1 : 1)
+csearch vs 0 190n
+rsearch vs 0 1e12
+
+* drive the inputs through the OTA output impedance
+bp inp_src 0 v = v(cm) + (v(vd) + v(vs))/2
+bn inn_src 0 v = v(cm) - (v(vd) + v(vs))/2
+rinp inp_src inp 100k
+rinn inn_src inn 100k
 cinp inp 0 1p
 cinn inn 0 1p
 
-* strobe at 100 kHz like DVDD logic
-vstb stb_src 0 pulse(0 {dvdd} 5u 5n 5n 4.995u 10u)
-rstb stb_src stb 1k
-
 xdut avdd dvdd 0 inp inn stb out rdy iref comparator
-cout out 0 10f
-crdy rdy 0 10f
+
+* load OUT and RDY with a wire and a logic gate each
+cout out 0 5f
+xmpo outb out dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u
+xmno outb out 0 0 sg13_lv_nmos w=0.15u l=0.13u
+crdy rdy 0 2f
+xmpr rdyb rdy dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u
+xmnr rdyb rdy 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 .control
 set num_threads=1
-save v(dvdd) v(xdut.stbn) v(xdut.sn) v(xdut.rn) v(xdut.set) v(xdut.reset) v(xdut.q) v(xdut.qb)
-+ v(inp) v(inn) v(inp_src) v(inn_src) v(stb) v(out) v(rdy) vavdd#branch vdvdd#branch
-echo "comparator: +1 mV then -1 mV"
-tran 5n 20.5u
-
-* measure decision time
+save v(stb) v(out) v(rdy) v(inp) v(inn) v(vs) v(dvdd) v(avdd) vavdd#branch vdvdd#branch
++ v(xdut.tail) v(xdut.ap) v(xdut.an) v(xdut.ckn) v(xdut.ck) v(xdut.lt) v(xdut.p1) v(xdut.p2) v(xdut.oa) v(xdut.ob) v(xdut.stbn) v(xdut.sn) v(xdut.rn) v(xdut.nrdy) v(iref)
+echo "comparator: 29 strobes"
+tran 50n 145u
 let half = v(dvdd)[0]/2
-meas tran decision_p trig v(stb) val={half} rise=1 targ v(rdy) val={half} rise=1
-meas tran decision_n trig v(stb) val={half} rise=2 targ v(rdy) val={half} rise=2
-let decision_ns = (decision_p gt decision_n ? decision_p : decision_n)*1e9
+let top = v(avdd)[0]
 
-* check both decisions and the hold
-meas tran out_p find v(out) at=9.9u
-meas tran out_held find v(out) at=14.9u
-meas tran out_n find v(out) at=19.9u
-let out_ok = (out_p gt half) * (out_held gt half) * (out_n lt half)
+* read each decision at the end of the strobe and again before the next strobe
+meas tran cm06p_end find v(out) at=9.95u
+meas tran cm06p_held find v(out) at=12.45u
+let cm06p_ok = (cm06p_end gt half) * (cm06p_held gt half)
+meas tran cm06n_end find v(out) at=14.95u
+meas tran cm06n_held find v(out) at=17.45u
+let cm06n_ok = (cm06n_end lt half) * (cm06n_held lt half)
+meas tran cm10p_end find v(out) at=19.95u
+meas tran cm10p_held find v(out) at=22.45u
+let cm10p_ok = (cm10p_end gt half) * (cm10p_held gt half)
+meas tran cm10n_end find v(out) at=24.95u
+meas tran cm10n_held find v(out) at=27.45u
+let cm10n_ok = (cm10n_end lt half) * (cm10n_held lt half)
+meas tran cm14p_end find v(out) at=29.95u
+meas tran cm14p_held find v(out) at=32.45u
+let cm14p_ok = (cm14p_end gt half) * (cm14p_held gt half)
+meas tran cm14n_end find v(out) at=34.95u
+meas tran cm14n_held find v(out) at=37.45u
+let cm14n_ok = (cm14n_end lt half) * (cm14n_held lt half)
+meas tran fsp_end find v(out) at=39.95u
+meas tran fsp_held find v(out) at=42.45u
+let fsp_ok = (fsp_end gt half) * (fsp_held gt half)
+meas tran recn_end find v(out) at=44.95u
+meas tran recn_held find v(out) at=47.45u
+let recn_ok = (recn_end lt half) * (recn_held lt half)
+meas tran fsn_end find v(out) at=49.95u
+meas tran fsn_held find v(out) at=52.45u
+let fsn_ok = (fsn_end lt half) * (fsn_held lt half)
+meas tran recp_end find v(out) at=54.95u
+meas tran recp_held find v(out) at=57.45u
+let recp_ok = (recp_end gt half) * (recp_held gt half)
+let decide_cm06_ok = cm06p_ok * cm06n_ok
+let decide_cm10_ok = cm10p_ok * cm10n_ok
+let decide_cm14_ok = cm14p_ok * cm14n_ok
+let fullscale_ok = fsp_ok * fsn_ok
+let recovery_ok = recn_ok * recp_ok
 
-* measure kickback
-let kick_p = abs(v(inp) - v(inp_src))
-let kick_n = abs(v(inn) - v(inn_src))
-meas tran kick_p1 max kick_p from=4.9u to=11.9u
-meas tran kick_n1 max kick_n from=4.9u to=11.9u
-meas tran kick_p2 max kick_p from=14.9u to=20.5u
-meas tran kick_n2 max kick_n from=14.9u to=20.5u
-let kick = kick_p1
-let kick = (kick_n1 gt kick ? kick_n1 : kick)
-let kick = (kick_p2 gt kick ? kick_p2 : kick)
-let kick = (kick_n2 gt kick ? kick_n2 : kick)
-let kickback_mv = kick*1e3
-let kick_diff = abs(v(inp) - v(inn) - v(inp_src) + v(inn_src))
-meas tran kick_diff1 max kick_diff from=4.9u to=11.9u
-meas tran kick_diff2 max kick_diff from=14.9u to=20.5u
-let kickback_diff_mv = (kick_diff1 gt kick_diff2 ? kick_diff1 : kick_diff2)*1e3
+* time every 1 mV decision from the strobe to ready
+meas tran t_cm06p trig v(stb) val={half} td=7.4u rise=1 targ v(rdy) val={half} td=7.4u rise=1
+meas tran t_cm06n trig v(stb) val={half} td=12.4u rise=1 targ v(rdy) val={half} td=12.4u rise=1
+meas tran t_cm10p trig v(stb) val={half} td=17.4u rise=1 targ v(rdy) val={half} td=17.4u rise=1
+meas tran t_cm10n trig v(stb) val={half} td=22.4u rise=1 targ v(rdy) val={half} td=22.4u rise=1
+meas tran t_cm14p trig v(stb) val={half} td=27.4u rise=1 targ v(rdy) val={half} td=27.4u rise=1
+meas tran t_cm14n trig v(stb) val={half} td=32.4u rise=1 targ v(rdy) val={half} td=32.4u rise=1
+meas tran t_recn trig v(stb) val={half} td=42.4u rise=1 targ v(rdy) val={half} td=42.4u rise=1
+meas tran t_recp trig v(stb) val={half} td=52.4u rise=1 targ v(rdy) val={half} td=52.4u rise=1
+let decision = t_cm06p
+let decision = (t_cm06n gt decision ? t_cm06n : decision)
+let decision = (t_cm10p gt decision ? t_cm10p : decision)
+let decision = (t_cm10n gt decision ? t_cm10n : decision)
+let decision = (t_cm14p gt decision ? t_cm14p : decision)
+let decision = (t_cm14n gt decision ? t_cm14n : decision)
+let decision = (t_recn gt decision ? t_recn : decision)
+let decision = (t_recp gt decision ? t_recp : decision)
+let decision_ns = decision*1e9
 
-* find the highest thin-oxide gate
-meas tran top_stbn max v(xdut.stbn)
-meas tran top_sn max v(xdut.sn)
-meas tran top_rn max v(xdut.rn)
-meas tran top_set max v(xdut.set)
-meas tran top_reset max v(xdut.reset)
-meas tran top_q max v(xdut.q)
-meas tran top_qb max v(xdut.qb)
-let lv_gate = top_stbn
-let lv_gate = (top_sn gt lv_gate ? top_sn : lv_gate)
-let lv_gate = (top_rn gt lv_gate ? top_rn : lv_gate)
-let lv_gate = (top_set gt lv_gate ? top_set : lv_gate)
-let lv_gate = (top_reset gt lv_gate ? top_reset : lv_gate)
-let lv_gate = (top_q gt lv_gate ? top_q : lv_gate)
-let lv_gate = (top_qb gt lv_gate ? top_qb : lv_gate)
-let lv_gate_over_dvdd_mv = (lv_gate - 2*half)*1e3
+* take the preamplifier gain from the settled +-1 mV inputs
+let preout = v(xdut.an) - v(xdut.ap)
+meas tran d_cm06p find preout at=7.49u
+meas tran d_cm06n find preout at=12.49u
+meas tran d_cm10p find preout at=17.49u
+meas tran d_cm10n find preout at=22.49u
+meas tran d_cm14p find preout at=27.49u
+meas tran d_cm14n find preout at=32.49u
+let gain_cm06 = (d_cm06p - d_cm06n)/2m
+let gain_cm10 = (d_cm10p - d_cm10n)/2m
+let gain_cm14 = (d_cm14p - d_cm14n)/2m
 
-* average supply current
-* Average over the second period only, because the operating point leaves the output latch metastable until the first decision.
-let isupply = -vavdd#branch - vdvdd#branch
-meas tran isupply_avg avg isupply from=10u to=20u
-let i_avg_ua = isupply_avg*1e6
-meas tran iavdd_avg avg vavdd#branch from=10u to=20u
-meas tran idvdd_avg avg vdvdd#branch from=10u to=20u
+* read the offset search
+meas tran vs_cm06 find v(vs) at=84u
+let offset_cm06_mv = vs_cm06*1e3
+meas tran vs_cm10 find v(vs) at=114u
+let offset_cm10_mv = vs_cm10*1e3
+meas tran vs_cm14 find v(vs) at=144u
+let offset_cm14_mv = vs_cm14*1e3
+
+* average supply current over the ten checked strobes
+meas tran iavdd_avg avg vavdd#branch from=5u to=55u
+meas tran idvdd_avg avg vdvdd#branch from=5u to=55u
 let i_avdd_ua = -iavdd_avg*1e6
 let i_dvdd_ua = -idvdd_avg*1e6
-print decision_ns out_ok kickback_mv kickback_diff_mv i_avg_ua i_avdd_ua i_dvdd_ua lv_gate_over_dvdd_mv
+let i_avg_ua = i_avdd_ua + i_dvdd_ua
 
-* search the offset by bisection
-* Each trial is a new transient, so the loop state is kept in the first plot.
-echo "comparator: offset search"
-let low = -20m
-let high = 20m
-let step = 0
-let trial = 0
-while tran1.step lt 11
-  let tran1.trial = (tran1.low + tran1.high)/2
-  let vtrial = tran1.trial - 1m
-  alter voffset dc = vtrial
-  tran 5n 5.4u
-  meas tran out_trial find v(out) at=5.35u
-  if out_trial gt tran1.half
-    let tran1.high = tran1.trial
-  else
-    let tran1.low = tran1.trial
-  end
-  let tran1.step = tran1.step + 1
-end
-let offset_mv = -(tran1.low + tran1.high)/2*1e3
-print offset_mv
+* find the worst excursion of an internal node outside its rails
+let excursion = 0
+meas tran hi_iref max v(iref)
+meas tran lo_iref min v(iref)
+let excursion = (hi_iref - top gt excursion ? hi_iref - top : excursion)
+let excursion = (-lo_iref gt excursion ? -lo_iref : excursion)
+meas tran hi_tail max v(xdut.tail)
+meas tran lo_tail min v(xdut.tail)
+let excursion = (hi_tail - top gt excursion ? hi_tail - top : excursion)
+let excursion = (-lo_tail gt excursion ? -lo_tail : excursion)
+meas tran hi_ap max v(xdut.ap)
+meas tran lo_ap min v(xdut.ap)
+let excursion = (hi_ap - top gt excursion ? hi_ap - top : excursion)
+let excursion = (-lo_ap gt excursion ? -lo_ap : excursion)
+meas tran hi_an max v(xdut.an)
+meas tran lo_an min v(xdut.an)
+let excursion = (hi_an - top gt excursion ? hi_an - top : excursion)
+let excursion = (-lo_an gt excursion ? -lo_an : excursion)
+meas tran hi_ckn max v(xdut.ckn)
+meas tran lo_ckn min v(xdut.ckn)
+let excursion = (hi_ckn - top gt excursion ? hi_ckn - top : excursion)
+let excursion = (-lo_ckn gt excursion ? -lo_ckn : excursion)
+meas tran hi_ck max v(xdut.ck)
+meas tran lo_ck min v(xdut.ck)
+let excursion = (hi_ck - top gt excursion ? hi_ck - top : excursion)
+let excursion = (-lo_ck gt excursion ? -lo_ck : excursion)
+meas tran hi_lt max v(xdut.lt)
+meas tran lo_lt min v(xdut.lt)
+let excursion = (hi_lt - top gt excursion ? hi_lt - top : excursion)
+let excursion = (-lo_lt gt excursion ? -lo_lt : excursion)
+meas tran hi_p1 max v(xdut.p1)
+meas tran lo_p1 min v(xdut.p1)
+let excursion = (hi_p1 - top gt excursion ? hi_p1 - top : excursion)
+let excursion = (-lo_p1 gt excursion ? -lo_p1 : excursion)
+meas tran hi_p2 max v(xdut.p2)
+meas tran lo_p2 min v(xdut.p2)
+let excursion = (hi_p2 - top gt excursion ? hi_p2 - top : excursion)
+let excursion = (-lo_p2 gt excursion ? -lo_p2 : excursion)
+meas tran hi_oa max v(xdut.oa)
+meas tran lo_oa min v(xdut.oa)
+let excursion = (hi_oa - top gt excursion ? hi_oa - top : excursion)
+let excursion = (-lo_oa gt excursion ? -lo_oa : excursion)
+meas tran hi_ob max v(xdut.ob)
+meas tran lo_ob min v(xdut.ob)
+let excursion = (hi_ob - top gt excursion ? hi_ob - top : excursion)
+let excursion = (-lo_ob gt excursion ? -lo_ob : excursion)
+meas tran hi_stbn max v(xdut.stbn)
+meas tran lo_stbn min v(xdut.stbn)
+let excursion = (hi_stbn - 2*half gt excursion ? hi_stbn - 2*half : excursion)
+let excursion = (-lo_stbn gt excursion ? -lo_stbn : excursion)
+meas tran hi_sn max v(xdut.sn)
+meas tran lo_sn min v(xdut.sn)
+let excursion = (hi_sn - 2*half gt excursion ? hi_sn - 2*half : excursion)
+let excursion = (-lo_sn gt excursion ? -lo_sn : excursion)
+meas tran hi_rn max v(xdut.rn)
+meas tran lo_rn min v(xdut.rn)
+let excursion = (hi_rn - 2*half gt excursion ? hi_rn - 2*half : excursion)
+let excursion = (-lo_rn gt excursion ? -lo_rn : excursion)
+meas tran hi_nrdy max v(xdut.nrdy)
+meas tran lo_nrdy min v(xdut.nrdy)
+let excursion = (hi_nrdy - 2*half gt excursion ? hi_nrdy - 2*half : excursion)
+let excursion = (-lo_nrdy gt excursion ? -lo_nrdy : excursion)
+let excursion_mv = excursion*1e3
+
+print decide_cm06_ok decide_cm10_ok decide_cm14_ok fullscale_ok recovery_ok
+print offset_cm06_mv offset_cm10_mv offset_cm14_mv gain_cm06 gain_cm10 gain_cm14
+print decision_ns i_avg_ua i_avdd_ua i_dvdd_ua excursion_mv
 rusage time
 .endc
 .end
