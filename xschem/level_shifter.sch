@@ -64,3 +64,22 @@ C {devices/lab_pin.sym} 260 170 0 1 {name=l9_D lab=OUTB}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l9_G lab=X}
 C {devices/lab_pin.sym} 260 230 0 1 {name=l9_S lab=VSS}
 C {devices/lab_pin.sym} 260 200 0 1 {name=l9_B lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 370 0 0 {name=lw0_c0 lab=INB}
+C {devices/lab_pin.sym} 0 430 0 0 {name=lw0_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 400 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 240 370 0 0 {name=lw1_c0 lab=X}
+C {devices/lab_pin.sym} 240 430 0 0 {name=lw1_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 400 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 480 370 0 0 {name=lw2_c0 lab=XB}
+C {devices/lab_pin.sym} 480 430 0 0 {name=lw2_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 400 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 720 370 0 0 {name=lw3_c0 lab=OUT}
+C {devices/lab_pin.sym} 720 430 0 0 {name=lw3_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 400 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 960 370 0 0 {name=lw4_c0 lab=OUTB}
+C {devices/lab_pin.sym} 960 430 0 0 {name=lw4_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=lw5_c0 lab=IN}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=lw5_c1 lab=VSS}
+T {2 fF estimated wire load on every signal net} -20 440 0 0 0.2 0.2 {}

@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 20 1230 0 1 {name=l48_D lab=TRUNN}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l48_G lab=STBI}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l48_S lab=DVDD}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l48_B lab=DVDD}
-T {stops the ramp as soon as ready ends evaluate, so that the Schmitt trigger sees no slow edge in normal operation} -20 1240 0 0 0.2 0.2 {}
+T {stops the ramp as soon as ready ends evaluate, so that the timer inverter sees no slow edge in normal operation} -20 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 1200 0 0 {name=MPB_TRUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 1230 0 1 {name=l49_D lab=TRUNN}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l49_G lab=ACT}
@@ -287,51 +287,31 @@ C {devices/lab_pin.sym} 1220 1170 0 1 {name=l53_D lab=TDRV}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l53_G lab=TRUNN}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l53_S lab=VSS}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l53_B lab=VSS}
-C {sg13g2_pr/rppd.sym} 1440 1200 0 0 {name=RT w=0.5e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 1440 1200 0 0 {name=RT w=0.5e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=13 m=1}
 C {devices/lab_pin.sym} 1440 1170 0 0 {name=l54_P lab=TDRV}
 C {devices/lab_pin.sym} 1440 1230 0 0 {name=l54_M lab=TD}
-T {rppd 0.5 um wide, eight legs of 115 um for about 470 kOhm} 1420 1240 0 0 0.2 0.2 {}
+T {rppd 0.5 um wide, fourteen legs of 115 um for about 820 kOhm} 1420 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 1200 0 0 {name=CT model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 1170 0 0 {name=l55_c0 lab=TD}
 C {devices/lab_pin.sym} 1680 1230 0 0 {name=l55_c1 lab=VSS}
-T {2 pF, with RT a fallback of 0.79 us at ff_hot and 1.22 us at ss_cold (benches/phase_gen.sp)} 1660 1240 0 0 0.2 0.2 {}
+T {2 pF, with RT a fallback of 0.76 us at ff_hot and 1.29 us at ss_cold (benches/phase_gen.sp)} 1660 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l56_D lab=TD}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l56_G lab=TRUNN}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l56_S lab=VSS}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l56_B lab=VSS}
 T {empties CT once the timer stops} -20 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1400 0 0 {name=MPT1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 260 1430 0 1 {name=l57_D lab=TX}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1400 0 0 {name=MP_TON l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1430 0 1 {name=l57_D lab=TON}
 C {devices/lab_pin.sym} 220 1400 0 0 {name=l57_G lab=TD}
 C {devices/lab_pin.sym} 260 1370 0 1 {name=l57_S lab=DVDD}
 C {devices/lab_pin.sym} 260 1400 0 1 {name=l57_B lab=DVDD}
-T {Schmitt trigger on the slow ramp, long to limit crowbar current} 220 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1400 0 0 {name=MPT2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 1430 0 1 {name=l58_D lab=TON}
-C {devices/lab_pin.sym} 460 1400 0 0 {name=l58_G lab=TD}
-C {devices/lab_pin.sym} 500 1370 0 1 {name=l58_S lab=TX}
-C {devices/lab_pin.sym} 500 1400 0 1 {name=l58_B lab=DVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1400 0 0 {name=MPT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1430 0 1 {name=l59_D lab=TX}
-C {devices/lab_pin.sym} 700 1400 0 0 {name=l59_G lab=TON}
-C {devices/lab_pin.sym} 740 1370 0 1 {name=l59_S lab=VSS}
-C {devices/lab_pin.sym} 740 1400 0 1 {name=l59_B lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1400 0 0 {name=MNT1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 1370 0 1 {name=l60_D lab=TY}
+T {Plain inverter on the slow ramp, long to limit crowbar current. Unlike a Schmitt trigger it has no regenerative snap to resolve at the end of the ramp.} 220 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1400 0 0 {name=MN_TON l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1370 0 1 {name=l60_D lab=TON}
 C {devices/lab_pin.sym} 940 1400 0 0 {name=l60_G lab=TD}
 C {devices/lab_pin.sym} 980 1430 0 1 {name=l60_S lab=VSS}
 C {devices/lab_pin.sym} 980 1400 0 1 {name=l60_B lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MNT2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1370 0 1 {name=l61_D lab=TON}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l61_G lab=TD}
-C {devices/lab_pin.sym} 1220 1430 0 1 {name=l61_S lab=TY}
-C {devices/lab_pin.sym} 1220 1400 0 1 {name=l61_B lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1400 0 0 {name=MNT3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 1370 0 1 {name=l62_D lab=TY}
-C {devices/lab_pin.sym} 1420 1400 0 0 {name=l62_G lab=TON}
-C {devices/lab_pin.sym} 1460 1430 0 1 {name=l62_S lab=DVDD}
-C {devices/lab_pin.sym} 1460 1400 0 1 {name=l62_B lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1400 0 0 {name=MP_D1DRV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1430 0 1 {name=l63_D lab=D1DRV}
 C {devices/lab_pin.sym} 1660 1400 0 0 {name=l63_G lab=ACT}
@@ -649,12 +629,6 @@ C {devices/lab_pin.sym} 240 3430 0 0 {name=l137_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 480 3400 0 0 {name=CW31 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 480 3370 0 0 {name=l138_c0 lab=TD}
 C {devices/lab_pin.sym} 480 3430 0 0 {name=l138_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 3400 0 0 {name=CW32 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 720 3370 0 0 {name=l139_c0 lab=TX}
-C {devices/lab_pin.sym} 720 3430 0 0 {name=l139_c1 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 3400 0 0 {name=CW33 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 960 3370 0 0 {name=l140_c0 lab=TY}
-C {devices/lab_pin.sym} 960 3430 0 0 {name=l140_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 3400 0 0 {name=CW34 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3370 0 0 {name=l141_c0 lab=D1DRV}
 C {devices/lab_pin.sym} 1200 3430 0 0 {name=l141_c1 lab=VSS}
