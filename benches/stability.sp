@@ -28,7 +28,7 @@ rpreb preb_source presetb 1k
 
 * bias, reference filter and a comparator-like load on ICMP
 xbias avdd 0 iota icmp bias_cgm
-xfilter vref vreff vrefc trk trkb preset presetb avdd 0 vref_filter
+xfilter vref vreff vrefc trk trkb preset 0 vref_filter
 xcmp_ref icmp icmp avdd avdd sg13_hv_pmos w=2u l=4u ng=1
 
 * charge amplifier, OUTP fed back onto VG through the reset switch

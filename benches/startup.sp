@@ -34,7 +34,7 @@ vicmp icmp_load icmp dc 0
 viota iota_ota iota dc 0
 
 * reference filter and charge amplifier
-xfilter vref vreff vrefc trk_h trk_hb preset_h presetb_h avdd 0 vref_filter
+xfilter vref vreff vrefc trk_h trk_hb preset_h 0 vref_filter
 xamp avdd_ota 0 vg vreff vrefc outp outn iota_ota rs_h rs_hb preset_h presetb_h charge_amp
 
 * VG loads: 20 pF stray, 9.4 pF of array top plates to VREF, a 4 pF sensor to EXC at VSS

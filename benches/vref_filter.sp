@@ -13,7 +13,7 @@ cboard vref 0 100p
 vtrk trk_source 0 dc {dvdd} pwl(0 {dvdd} 1u {dvdd} 1.005u 0 6u 0 6.005u {dvdd})
 rtrk trk_source trk 1k
 xls dvdd avdd 0 trk trk_h trk_hb level_shifter
-xdut vref vreff vrefc trk_h trk_hb 0 avdd avdd 0 vref_filter
+xdut vref vreff vrefc trk_h trk_hb 0 0 vref_filter
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ Unit capacitor and CF
 
 The unit is a cap_cmim of 2.53 µm by 2.53 µm. With the kit's 1.5 fF/µm² and 40 aF/µm it is 10.0 fF, and the ``dnl`` bench measures 10.056 fF at tt, 11.019 fF at ss_cold and 9.093 fF at ff_hot on the schematic with its estimated wire loads. The kit's mismatch model gives σ(ΔC/C) = 1 % µm/√A for one capacitor, so σ is 0.40 % for the unit. The mid-scale step of the fine array sets code 64 against codes 0 to 63, and its DNL at 3σ is 3·√127·σ = 0.134 LSB against the 0.5 LSB limit (paper, Section 3.1, equations 16 to 19). Matching alone would allow a unit of 0.46 µm², so the 10 fF resolution sets the size. The ``dnl`` bench, 30 mismatch samples at tt, gives a σ of 0.041 LSB, which agrees with the 0.045 LSB that the kit's model predicts.
 
-CF is 16 units (160 fF). The residue of half an LSB at the lowest VREF of 0.9 V is ΔVo,min = 0.9 V · 5 fF / 160 fF · T/(1 + T) = 25.5 mV at OUTP, where T = (A/2)·CF/(C_VG + CF) is the loop gain of the charge amplifier with only OUTP fed back. With 40 pF on VG and 74 dB of differential gain, T is 10. The condition ΔVo,min > Verr (paper, Section 2.2) holds with a combined offset and injection Verr of at most 17 mV. The ``margin`` bench, which measures this through the real phase sequence, is written but not yet run, so CF has not been checked against simulated offsets.
+CF is 16 units (160 fF). The residue of half an LSB at the lowest VREF of 0.9 V is ΔVo,min = 0.9 V · 5 fF / 160 fF · T/(1 + T) = 25.5 mV at OUTP, where T = (A/2)·CF/(C_VG + CF) is the loop gain of the charge amplifier with only OUTP fed back. With 40 pF on VG and 74 dB of differential gain, T is 10. The condition ΔVo,min > Verr (paper, Section 2.2) holds with a combined offset and injection Verr of at most 17 mV. The ``margin`` bench measures this through the real phase sequence at VREF 0.9 V with 20 pF of stray, over 30 mismatch samples at tt (figures in the results table of the README).
 
 Changes from the original design
 --------------------------------
@@ -24,7 +24,7 @@ Changes from the original design
      - ``dnl`` and ``range`` on the schematic; the drawn array is still to come.
    * - Fully differential folded-cascode OTA in place of the single-ended Miller op-amp
      - The comparator sees OUTP against OUTN, and the switched-capacitor CMFB holds their mean at VREFF, so VREF drops out of the decision.
-     - ``stability`` prints 80.7 dB of DC gain at tt, but its operating point is not yet confirmed by the transient (see the failures below).
+     - ``stability`` takes its AC operating point from the settled transient (within 0.2 mV) and prints 79.8 to 81.4 dB of DC gain and phase margins of 83.7° and more over the three corners.
    * - SAR logic on chip
      - The macro delivers its code itself, with START, DONE and the coarse thermometer decoder.
      - ``tests/test_sar_logic.py`` runs the RTL in Icarus against an ideal comparator at both sides of every coarse boundary.
@@ -43,10 +43,44 @@ Each failure is kept with its cause and its fix.
 #. The ``convert`` bench loops over its test points with alterparam and reset. The co-simulated SAR logic is loaded into ngspice's process once, and after the first reset d_cosim finds no ports, so the logic stops. The bench must instead run its points as back-to-back conversions in one transient, with the bench capacitance stepped during precharge. A bench capacitance built from an ideal capacitor behind a behavioural voltage source moves exactly its charge, while a behavioural current source with ddt() was 2.8 % off.
 #. One whole conversion costs about 4.5 minutes of CPU at tt (8129 time points for the first 60 µs, 18 ms a point), against a budget of 2 minutes. KLU was no faster than the default solver. Loosening reltol to 1e-3 cuts the time points by four, and its effect on the code is still to be checked.
 
+#. The co-simulated SAR took two steps a clock period, because the adc_bridge's band between its two thresholds reached Icarus as 0 to X to 1. Every input bridge now has one threshold at DVDD/2, and ``tests/test_sar_cosim.py`` runs the logic through the bridges in ngspice and checks every step and code.
+#. An operating point or AC analysis before the transient left d_cosim without ports. Every whole-circuit deck now runs one transient and nothing else, and reads the fine unit from a charge meter on a probe copy of the fine array inside that transient.
+#. The comparator's internal nets had no wire load, and in a strobe that passed P1 went to −0.93 V and LCKN to 3.38 V. Every net now carries 2 fF. Its diode-loaded preamplifier went into triode at a low input common mode at ff_hot (gain 0.47 at 0.6 V), so the loads are now rppd near 0.4 V. The latch reset then kicked AP to −1.04 V, which a 165 fF cmim on each preamplifier output limits to −0.22 V. CK was pushed to −0.37 V by CKN's edge, and a 10 fF cmim on CK with a slower STBN brings it to −0.13 V. The ``comparator`` bench shows a worst excursion of 224 mV outside the rails.
+#. The output common mode sat 52 mV off after the preset, because the cascodes were switched off in preset and the sinks put the difference onto VCTRL at release. The OTA now keeps running in preset and only OUTN is preset, since a preset of OUTP fought the loop through the reset switch.
+#. The CMFB's replica bias latched low at ss_cold (VBN 0.58 V in place of 0.92 V), because VBN and VBPC depended on each other. MB7 now takes its gate from VBNC.
+#. The refresh capacitors of the CMFB switched onto the held VREFF at every evaluate. They now refresh from VREFC, the filter node ahead of the hold switch, which has a 2 pF capacitor of its own. The common-mode error after one refresh is still 6.3 mV at tt and 9.5 mV at ff_hot (``stability``), above its 4 mV share of Verr. It comes from the charge of the refresh switches as they open. Capacitors of 200 fF halve it but push the evaluate time constant at ss_cold to 0.537 µs against 0.5 µs, so they were not taken.
+#. The hold switch's own step was −0.1 mV, which reached OUTP times 240. A 0.5 µm long NMOS with a one-finger dummy brings it to 1.5 to 5 µV over corners and VREF 0.9 to 1.1 V (``vref_filter``).
+#. A plate whose only DC path is its closed VREF switch failed the ss_cold operating point of the ``drivers`` bench. The bench now gives the plate 1 GΩ.
+#. The fallback timer of ``phase_gen`` shrank to 429 ns at ff_hot once its Schmitt trigger was replaced by an inverter, which trips at DVDD/2. Its resistor went from 8 to 14 legs, so the fallback is 0.75 to 1.3 µs.
+#. The ``range`` bench took the drift of the charge count 50 ns after the evaluate edge. With the EXC driver in the bench (it now hands the plate drivers their phases), VREF was still recovering there and every bit gained about 0.6 fC, fine bit 0 by 6.4 %. The drift is now taken at 0.35 µs, and the bit charges agree with the first method within 0.04 %, fine bit 0 within 0.2 %.
+#. Every whole-circuit transient stopped with "timestep too small" within a few conversions, with gear and reltol 1e-4, either 1 to 1.5 ns into a CLK fall with the cause unrecorded or with trouble at node VREF. None of these cured it, each tried on the same deck at tt: loads on the comparator's nets (which moved the first stop from 55 to 105 µs), a 100 ps or 10 ns output delay of d_cosim, d_cosim's irreversible flag off, trtol 7 in place of the 1 that ngspice sets when XSPICE devices are present, KLU, rshunt 1e12, gmin 1e-10, chgtol 1e-13 and 1e-12, abstol 1e-10, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed capacitors for the bench sensor and strays, a fixed fine unit in place of the charge meter, and the SAR removed. In the front end without the SAR, an off hv PMOS at the VREF level (the PMOS half of the filter's preset bypass) triggered the stop 116 ns after reset release, and with it removed that front end ran 60 µs. The bypass is now an NMOS alone. Backward Euler (maxord 1) ran on but took 178 s for 30 µs. The whole-circuit and ``margin`` decks now integrate with the trapezoidal rule, with which the conversions run to the end. The stop under gear is not understood.
+#. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. The decks keep reltol 1e-4.
+
+CPU time of a conversion
+------------------------
+
+A conversion must cost at most 2 minutes of CPU at tt. It costs about @CONV@ (run @CONVRUN@), above the budget. The attempts, each measured at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Lean plate drivers with the level shift merged in (815 to 425 MOS in the converter)
+     - about 12.7 ms a time point against 29 ms, with the time points a period nearly unchanged (front end, fixed code, 847 and 871 points a period against 899 and 941)
+   * - reltol 1e-3
+     - residue 6.7 mV off at the first strobe, and stops (see the design failures)
+   * - trtol 7 in place of the 1 set for XSPICE devices
+     - the transient stopped at reset release
+   * - Trapezoidal integration
+     - @TRAPRESULT@
+
+Because a conversion stays above 2 minutes, CI is kept within its 160 minutes of CPU by the number of points: ``convert`` converts four points (n ± 0.05 units at the boundary from coarse code 6 to 7, the top of the span and a point past it), ``stray`` and ``vref`` one point at n + 0.45 units under each of their two conditions, and ``convert_200k`` one point. The second coarse boundary, the bottom of the span and the points at n − 0.45 units are left out.
+
 CPU time of the benches
 -----------------------
 
-Measured from ngspice's own report or the shell's user time, one run at one corner on this machine.
+User CPU time of one ``signoff sim`` run on this machine, unless noted.
 
 .. list-table::
    :header-rows: 1
@@ -54,18 +88,4 @@ Measured from ngspice's own report or the shell's user time, one run at one corn
    * - Bench
      - Run
      - CPU time
-   * - ``dnl``
-     - one mismatch sample at tt
-     - 0.011 s
-   * - ``range``
-     - tt, no mismatch
-     - 40 s
-   * - ``drivers``
-     - tt, ss_cold, ff_hot
-     - 44 s, 99 s, 44 s
-   * - ``stability``
-     - tt
-     - 146 s (its operating point is not yet trusted)
-   * - whole circuit, first 60 µs
-     - tt, reltol 1e-4
-     - 146 s
+@CPUROWS@

@@ -5,7 +5,7 @@
 
 * bias and reference
 xbias AVDD VSS IOTA ICMP bias_cgm
-xfilter VREF VREFF VREFC TRK_H TRK_HB PRESET_H PRESETB_H AVDD VSS vref_filter
+xfilter VREF VREFF VREFC TRK_H TRK_HB PRESET_H VSS vref_filter
 
 * charge amplifier, PH of the CMFB is the reset phase
 xamp AVDD VSS VG VREFF VREFC OUTP OUTN IOTA RS_H RS_HB PRESET_H PRESETB_H charge_amp

@@ -10,9 +10,7 @@ C {devices/opin.sym} -400 80 0 0 {name=p3 lab=VREFC}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=TRK}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=TRKB}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=PRESET}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=PRESETB}
-C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=AVDD}
-C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VSS}
+C {devices/iopin.sym} -400 320 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=320e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l0_P lab=VREF}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l0_M lab=VREFC}
@@ -37,14 +35,9 @@ C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C1[3:0] model=cap_cmim w=50e-6 l=50e-
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l4_c0 lab=VREFF}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l4_c1 lab=VSS}
 T {four 50 um squares, 15 pF in all, with R1 a 5 us pole at tt} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MBN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MBN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l5_D lab=VREF}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l5_G lab=PRESET}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l5_S lab=VREFC}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l5_B lab=VSS}
-T {bypass of R1 in preset, so that VREFF, the CMFB reference and VG settle in well under 1 us} 1180 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=MBP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 30 0 1 {name=l6_D lab=VREF}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l6_G lab=PRESETB}
-C {devices/lab_pin.sym} 1460 -30 0 1 {name=l6_S lab=VREFC}
-C {devices/lab_pin.sym} 1460 0 0 1 {name=l6_B lab=AVDD}
+T {bypass of R1 in preset, so that VREFF, the CMFB reference and VG settle in well under 1 us. NMOS alone, because VREF stays below 1.1 V and an off hv PMOS at the VREF level stops the transient (timestep too small at VREF)} 1180 40 0 0 0.2 0.2 {}

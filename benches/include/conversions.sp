@@ -20,6 +20,10 @@ xstray_vg vg stray_pf bench_stray
 
 .control
 set num_threads=1
+
+* Integrate with the trapezoidal rule. With gear every whole-circuit transient stopped with
+* "timestep too small" within a few conversions, at VREF or just after a CLK fall.
+option method=trap
 save clk dvdd done coarse2 coarse1 coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 units unit_ff condition
 tran 200n $&t_end
 rusage time
