@@ -53,13 +53,20 @@ Each failure is kept with its cause and its fix.
 #. A plate whose only DC path is its closed VREF switch failed the ss_cold operating point of the ``drivers`` bench. The bench now gives the plate 1 GΩ.
 #. The fallback timer of ``phase_gen`` shrank to 429 ns at ff_hot once its Schmitt trigger was replaced by an inverter, which trips at DVDD/2. Its resistor went from 8 to 14 legs, so the fallback is 0.75 to 1.3 µs.
 #. The ``range`` bench took the drift of the charge count 50 ns after the evaluate edge. With the EXC driver in the bench (it now hands the plate drivers their phases), VREF was still recovering there and every bit gained about 0.6 fC, fine bit 0 by 6.4 %. The drift is now taken at 0.35 µs, and the bit charges agree with the first method within 0.04 %, fine bit 0 within 0.2 %.
-#. Every whole-circuit transient stopped with "timestep too small" within a few conversions, with gear and reltol 1e-4, either 1 to 1.5 ns into a CLK fall with the cause unrecorded or with trouble at node VREF. None of these cured it, each tried on the same deck at tt: loads on the comparator's nets (which moved the first stop from 55 to 105 µs), a 100 ps or 10 ns output delay of d_cosim, d_cosim's irreversible flag off, trtol 7 in place of the 1 that ngspice sets when XSPICE devices are present, KLU, rshunt 1e12, gmin 1e-10, chgtol 1e-13 and 1e-12, abstol 1e-10, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed capacitors for the bench sensor and strays, a fixed fine unit in place of the charge meter, and the SAR removed. In the front end without the SAR, an off hv PMOS at the VREF level (the PMOS half of the filter's preset bypass) triggered the stop 116 ns after reset release, and with it removed that front end ran 60 µs. The bypass is now an NMOS alone. Backward Euler (maxord 1) ran on but took 178 s for 30 µs. The whole-circuit and ``margin`` decks now integrate with the trapezoidal rule, with which the conversions run to the end. The stop under gear is not understood.
+#. Every whole-circuit transient stopped with "timestep too small" within a few conversions, with gear and reltol 1e-4, either 1 to 1.5 ns into a CLK fall with the cause unrecorded or with trouble at node VREF. None of these cured it, each tried on the same deck at tt: loads on the comparator's nets (which moved the first stop from 55 to 105 µs), a 100 ps or 10 ns output delay of d_cosim, d_cosim's irreversible flag off, trtol 7 in place of the 1 that ngspice sets when XSPICE devices are present, KLU, rshunt 1e12, gmin 1e-10, chgtol 1e-13 and 1e-12, abstol 1e-10, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed capacitors for the bench sensor and strays, a fixed fine unit in place of the charge meter, and the SAR removed. In the front end without the SAR, an off hv PMOS at the VREF level (the PMOS half of the filter's preset bypass) triggered the stop 116 ns after reset release, and with it removed that front end ran 60 µs. The bypass is now an NMOS alone. Backward Euler (maxord 1) ran on but took 178 s for 30 µs. The trapezoidal rule ran a seven-point ``convert`` deck to the end (see below), but at the strobes that gear reached in the same deck on the same cells the residues differ by up to 10.8 mV, against the 1 mV allowed for a change of simulator setting, and 21 of 30 ``margin`` samples still stopped with it. The benches therefore keep gear, and the stop is not understood. It is the first item to solve, and ``signoff/pending`` lists every row that it leaves unmeasured.
 #. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. The decks keep reltol 1e-4.
+
+Conversions on transistors
+--------------------------
+
+The seven-point ``convert`` deck, run directly in ngspice at tt with the trapezoidal rule (not the benches' gear, see the design failures), converted every point to the nearest code. These are the first conversion after RST_N (463.95 units to 464), 464.05 to 464, 811.95 and 812.05 to 812, 0.95 to 1, 937.95 to 938 and 950 to full scale (939). The worst error is 0.05 LSB, and DONE rose every 11 periods. The fine unit read by the charge meter was 10.056 fF.
+
+At every strobe of that run the residue and the common mode were read. Once the outputs leave the rails in the fine steps, the output common mode sits 18 to 34 mV under VREFF. Because only OUTP is fed back this is a threshold shift of up to about 0.6 LSB, larger than the 6.3 mV that ``stability`` shows after one refresh, and it is the main error left. In a four-point ``convert`` run at ff_hot with the trapezoidal rule the first conversion after RST_N gave 811 for 811.95 units, an error of −0.95 LSB, which points to the same shift. Taking the common mode out of the decision, as the plan allows, is the next step.
 
 CPU time of a conversion
 ------------------------
 
-A conversion must cost at most 2 minutes of CPU at tt. It costs about @CONV@ (run @CONVRUN@), above the budget. The attempts, each measured at tt:
+A conversion must cost at most 2 minutes of CPU at tt. It costs about 4 minutes: a seven-point ``convert`` deck run directly in ngspice with the trapezoidal rule took 1,705 s of analysis for 95,377 time points over the 30 µs lead-in and seven conversions, on a loaded machine, and ``signoff sim signoff/hescap.toml pressure --corner tt`` took 239 s of CPU for the lead-in and one conversion. The attempts, each measured at tt:
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +80,7 @@ A conversion must cost at most 2 minutes of CPU at tt. It costs about @CONV@ (ru
    * - trtol 7 in place of the 1 set for XSPICE devices
      - the transient stopped at reset release
    * - Trapezoidal integration
-     - @TRAPRESULT@
+     - runs seven conversions at about the same cost, but its residues differ from gear's by up to 10.8 mV, so it is not used
 
 Because a conversion stays above 2 minutes, CI is kept within its 160 minutes of CPU by the number of points: ``convert`` converts four points (n ± 0.05 units at the boundary from coarse code 6 to 7, the top of the span and a point past it), ``stray`` and ``vref`` one point at n + 0.45 units under each of their two conditions, and ``convert_200k`` one point. The second coarse boundary, the bottom of the span and the points at n − 0.45 units are left out.
 
@@ -88,4 +95,39 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
    * - Bench
      - Run
      - CPU time
-@CPUROWS@
+   * - ``dnl``
+     - one mismatch sample at tt
+     - 0.011 s
+   * - ``range``
+     - tt, no mismatch, signoff overhead included
+     - 45 s
+   * - ``stability``
+     - tt, ss_cold, ff_hot
+     - about 4 s each
+   * - ``startup``
+     - tt, ss_cold, ff_hot
+     - 6 to 7 s each
+   * - ``vref_filter``
+     - tt, ss_cold, ff_hot
+     - 2 to 3 s each
+   * - ``comparator``
+     - tt, ss_cold, ff_hot
+     - 5.3 to 5.6 s each
+   * - ``drivers``
+     - tt, ss_cold, ff_hot
+     - 22 s, 44 s, 22 s
+   * - ``phase_gen``
+     - tt, ss_cold, ff_hot
+     - about 15 s each
+   * - ``level_shifter``
+     - tt, ss_cold, ff_hot
+     - about 1.8 s each
+   * - ``margin``
+     - 30 mismatch samples at tt, 15 of them stopped
+     - 18.7 min in all
+   * - ``pressure``
+     - tt, one conversion after a 30 µs lead-in
+     - 239 s
+   * - ``convert``, seven points
+     - tt, run directly in ngspice (trapezoidal rule)
+     - 1,705 s of analysis

@@ -4,7 +4,7 @@
 
 * Test points in fine units, one a conversion. Each point takes over 0.2 period after the last
 * strobe of the conversion before, with EXC at VSS, and the condition switches in the same way
-* before conversion switch_at.
+* before conversion switch_at, counted from 0.
 .param period={1/clock_hz} t_first={ceil(reset_release*clock_hz)/clock_hz}
 .param t0={t_first + 9.7*period} t1={t0 + 11*period} t2={t1 + 11*period} t3={t2 + 11*period}
 + t4={t3 + 11*period} t5={t4 + 11*period} t_switch={t0 + 11*period*(switch_at - 1)}
@@ -21,10 +21,8 @@ xstray_vg vg stray_pf bench_stray
 .control
 set num_threads=1
 
-* Integrate with the trapezoidal rule. With gear every whole-circuit transient stopped with
-* "timestep too small" within a few conversions, at VREF or just after a CLK fall.
-option method=trap
 save clk dvdd done coarse2 coarse1 coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 units unit_ff condition
+save avdd vref_board vavdd#branch vdvdd#branch vref_source#branch
 tran 200n $&t_end
 rusage time
 linearize

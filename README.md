@@ -26,13 +26,20 @@ A charge amplifier holds the sensor's virtual-ground pin (VG). A coarse-fine arr
 
 ## Results
 
-Each figure below comes from a run of `signoff` named in the table, on the schematic (no layout has been extracted yet). Rows that are not met, and parts that are not built, are listed in `signoff/pending`.
+Each figure below comes from a run of `signoff` on the schematic (no layout has been extracted yet). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, and the design notes (`doc/design_notes.rst`) record the runs and their CPU time.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| dnl_midscale | ±0.5 LSB at 3σ | −0.123 to +0.121 LSB | `signoff sim signoff/hescap.toml range dnl`, 30 samples at tt | schematic |
-| fine_overlap | at least 1.10 | 1.1019 worst, 90 values from 1.1019 to 1.1040 | the same run, 30 samples at tt, ss_cold and ff_hot | schematic |
-| conversion_typical and every other row | | not yet measured | listed in `signoff/pending` | |
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| dnl_midscale | ±0.5 LSB at 3σ | −0.123 to +0.121 LSB | `signoff sim signoff/hescap.toml dnl`, 30 samples at tt |
+| fine_overlap | at least 1.10 | 1.1019 worst of 90 values | `signoff sim signoff/hescap.toml range`, 30 samples at tt, ss_cold and ff_hot |
+| pm_differential | at least 55° | 83.7° worst (ff_hot) | `signoff sim signoff/hescap.toml stability` at tt, ss_cold and ff_hot |
+| pm_common_mode | at least 55° | 89.1° worst (ff_hot) | the same runs |
+| bias_startup | at most 20 µs | within 10 % before the supply ramp ends | `signoff sim signoff/hescap.toml startup` at tt, ss_cold and ff_hot |
+| power | at most 0.55 mW | 0.256 mW | `signoff sim signoff/hescap.toml power --corner tt` |
+| conversion_typical, code_error, stray_shift, vref_shift | 1 LSB | not met: the whole-circuit transient stops with "timestep too small" (see `signoff/pending`) | `signoff sim signoff/hescap.toml convert --corner tt` |
+| residue_margin | 0 mV at 3σ | 20.3 mV without mismatch, half of the 30 samples stop | `signoff sim signoff/hescap.toml margin --corner tt` |
+
+The whole-circuit benches (convert, stray, vref, power, convert_200k, pressure) run the transistors with the SAR logic co-simulated through d_cosim, as one transient of back-to-back conversions with START held high. The first conversion follows the release of RST_N and counts. The fine unit is read inside the same transient by a charge meter on a probe copy of the fine array, and the bench capacitance is set in those units.
 
 ## Ports
 
@@ -57,7 +64,7 @@ A conversion takes 11 clock periods. START during a conversion is ignored, and S
 
 You need the tools of the `chip` machine (xschem, ngspice with XSPICE and Icarus co-simulation, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-To convert the bench sensor at a pressure of 2.5 bar at the typical corner and print the code, once `benches/pressure.sp` is declared in the configuration (it is written, and not yet run, as `signoff/pending` says):
+To convert the bench sensor at a pressure of 2.5 bar at the typical corner and print the code (about 4 minutes of CPU). Note that this run currently stops with "timestep too small" at 35 µs, as `signoff/pending` says:
 
 ```
 make all && signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5
@@ -80,6 +87,6 @@ make test
 | `rtl/`, `sim/` | SAR logic and its co-simulation wrapper |
 | `benches/` | ngspice testbenches, one a figure group |
 | `hescap/` | measurement code for the benches |
-| `tests/` | tests of the measurement code and the logic, planted faults |
+| `tests/` | tests of the measurement code and the logic (the SAR in Icarus and co-simulated in ngspice through its bridges), test decks in `tests/cases/`, planted faults |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design notes and the design review |
