@@ -131,3 +131,5 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
    * - ``convert``, seven points
      - tt, run directly in ngspice (trapezoidal rule)
      - 1,705 s of analysis
+
+In CI (``bash .ci/run`` on a clean clone, eight cores) the whole run took 28.8 minutes and 168.8 minutes of CPU, above the 160 allowed. ngspice's analysis time of the whole-circuit benches, added over the corners that ran, was 1,035 s for ``convert`` (two of its three runs stopped early), 2,189 s for ``stray``, 1,495 s for ``vref``, 925 s for ``convert_200k`` and 281 s for ``power``. The ss_cold runs of ``stray`` (1,290 s) and ``vref`` (1,270 s) are the largest, and ``signoff/pending`` lists the overrun.

@@ -36,7 +36,9 @@ Each figure below comes from a run of `signoff` on the schematic (no layout has 
 | pm_common_mode | at least 55° | 89.1° worst (ff_hot) | the same runs |
 | bias_startup | at most 20 µs | within 10 % before the supply ramp ends | `signoff sim signoff/hescap.toml startup` at tt, ss_cold and ff_hot |
 | power | at most 0.55 mW | 0.256 mW | `signoff sim signoff/hescap.toml power --corner tt` |
-| conversion_typical, code_error, stray_shift, vref_shift | 1 LSB | not met: the whole-circuit transient stops with "timestep too small" (see `signoff/pending`) | `signoff sim signoff/hescap.toml convert --corner tt` |
+| stray_shift | at most 1 LSB | 0 LSB at ss_cold and ff_hot, and the transient stops at tt | `bash .ci/run` |
+| vref_shift | at most 1 LSB | 0 LSB at ss_cold, and the transient stops at tt and ff_hot | `bash .ci/run` |
+| conversion_typical, code_error | 1 LSB | not met: the whole-circuit transient stops with "timestep too small" (see `signoff/pending`) | `bash .ci/run` |
 | residue_margin | 0 mV at 3σ | 20.3 mV without mismatch, half of the 30 samples stop | `signoff sim signoff/hescap.toml margin --corner tt` |
 
 The whole-circuit benches (convert, stray, vref, power, convert_200k, pressure) run the transistors with the SAR logic co-simulated through d_cosim, as one transient of back-to-back conversions with START held high. The first conversion follows the release of RST_N and counts. The fine unit is read inside the same transient by a charge meter on a probe copy of the fine array, and the bench capacitance is set in those units.
