@@ -66,7 +66,7 @@ At every strobe of that run the residue and the common mode were read. Once the 
 CPU time of a conversion
 ------------------------
 
-A conversion must cost at most 2 minutes of CPU at tt. It costs about 4 minutes: a seven-point ``convert`` deck run directly in ngspice with the trapezoidal rule took 1,705 s of analysis for 95,377 time points over the 30 µs lead-in and seven conversions, on a loaded machine, and ``signoff sim signoff/hescap.toml pressure --corner tt`` took 239 s of CPU for the lead-in and one conversion. The attempts, each measured at tt:
+A conversion must cost at most 2 minutes of CPU at tt. It costs about 4 minutes: a seven-point ``convert`` deck run directly in ngspice with the trapezoidal rule took 1,705 s of analysis for 95,377 time points over the 30 µs run-up and seven conversions, on a loaded machine, and ``signoff sim signoff/hescap.toml pressure --corner tt`` took 239 s of CPU for the run-up and one conversion. The attempts, each measured at tt:
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - 30 mismatch samples at tt, 15 of them stopped
      - 18.7 min in all
    * - ``pressure``
-     - tt, one conversion after a 30 µs lead-in
+     - tt, one conversion after a 30 µs run-up
      - 239 s
    * - ``convert``, seven points
      - tt, run directly in ngspice (trapezoidal rule)
