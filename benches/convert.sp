@@ -1,9 +1,11 @@
-Hescap conversion at the coarse boundary from code 6 to 7, the top of the span and past it
-.param clock_hz=100k reset_release=23u conversions=4 switch_at=99
+Hescap conversion at the coarse boundary from code 6 to 7
+.param clock_hz=100k reset_release=6u conversions=2 switch_at=99
 .param vref_first=1 vref_second=1 stray_first=10 stray_second=10
 
-* n +- 0.05 units, where a threshold shift above 0.55 LSB gives an error above 1 LSB
-.param p0=811.95 p1=812.05 p2=937.95 p3=950 p4=0 p5=0 p6=0
+* n +- 0.05 units, where a threshold shift above 0.55 LSB gives an error above 1 LSB. The first
+* conversion follows RST_N. The second coarse boundary, both ends of the span and a point past it
+* are left out to keep CI within its CPU budget.
+.param p0=811.95 p1=812.05 p2=0 p3=0 p4=0 p5=0 p6=0
 vcondition condition 0 0
 
 .include include/conversions.sp

@@ -1,7 +1,7 @@
 Hescap residue margin at half an LSB through the real phase sequence
 .include include/bench_common.sp
 
-.param clock_hz=100k reset_release=25u t_switch=1 vref_first=0.9 vref_second=0.9
+.param clock_hz=100k reset_release=6u t_switch=1 vref_first=0.9 vref_second=0.9
 
 * 464 units of sensor and 20 pF of stray on each terminal
 vunits units 0 464
@@ -13,9 +13,10 @@ cstray_vg vg 0 20p
 xfront avdd dvdd 0 vref exc vg clk rst_n keep ft6 ft5 ft4 ft3 ft2 ft1 ft0
 + seg6 seg5 seg4 seg3 seg2 seg1 seg0 hescap_analog
 
-* Trial 464 units from 30 us (four segments) and 465 from 40 us (fine bit 0 added), set just after
-* each rising clock edge as the SAR sets them. DVDD logic behind 1 kohm with 5 ns edges.
-vseg_on seg_on_source 0 pwl(0 0 30.002u 0 30.007u {dvdd})
+* Trial 464 units from 10 us (four segments) and 465 from 20 us (fine bit 0 added), set just after
+* each rising clock edge as the SAR sets them. DVDD logic behind 1 kohm with 100 ps edges, as
+* from the SAR's output bridges.
+vseg_on seg_on_source 0 pwl(0 0 10.002u 0 10.0021u {dvdd})
 rseg0 seg_on_source seg0 1k
 rseg1 seg_on_source seg1 1k
 rseg2 seg_on_source seg2 1k
@@ -24,7 +25,7 @@ vlow low_source 0 0
 rseg4 low_source seg4 1k
 rseg5 low_source seg5 1k
 rseg6 low_source seg6 1k
-vft0 ft0_source 0 pwl(0 0 40.002u 0 40.007u {dvdd})
+vft0 ft0_source 0 pwl(0 0 20.002u 0 20.0021u {dvdd})
 rft0 ft0_source ft0 1k
 rft1 low_source ft1 1k
 rft2 low_source ft2 1k
@@ -37,15 +38,15 @@ ckeep keep 0 20f
 .control
 set num_threads=1
 
-tran 200n 50u
+tran 200n 30u
 
 * residues just before each strobe, and the decisions after it
-meas tran outp_keep find v(xfront.outp) at=34.98u
-meas tran outn_keep find v(xfront.outn) at=34.98u
-meas tran outp_reject find v(xfront.outp) at=44.98u
-meas tran outn_reject find v(xfront.outn) at=44.98u
-meas tran keep_first find v(keep) at=39u
-meas tran keep_second find v(keep) at=49u
+meas tran outp_keep find v(xfront.outp) at=14.98u
+meas tran outn_keep find v(xfront.outn) at=14.98u
+meas tran outp_reject find v(xfront.outp) at=24.98u
+meas tran outn_reject find v(xfront.outn) at=24.98u
+meas tran keep_first find v(keep) at=19u
+meas tran keep_second find v(keep) at=29u
 let residue_keep_mv = (outn_keep - outp_keep)/2*1e3
 let residue_reject_mv = (outp_reject - outn_reject)/2*1e3
 let decisions_right = (keep_first gt 0.5) * (keep_second lt 0.5)

@@ -53,7 +53,9 @@ Each failure is kept with its cause and its fix.
 #. A plate whose only DC path is its closed VREF switch failed the ss_cold operating point of the ``drivers`` bench. The bench now gives the plate 1 GΩ.
 #. The fallback timer of ``phase_gen`` shrank to 429 ns at ff_hot once its Schmitt trigger was replaced by an inverter, which trips at DVDD/2. Its resistor went from 8 to 14 legs, so the fallback is 0.75 to 1.3 µs.
 #. The ``range`` bench took the drift of the charge count 50 ns after the evaluate edge. With the EXC driver in the bench (it now hands the plate drivers their phases), VREF was still recovering there and every bit gained about 0.6 fC, fine bit 0 by 6.4 %. The drift is now taken at 0.35 µs, and the bit charges agree with the first method within 0.04 %, fine bit 0 within 0.2 %.
-#. Every whole-circuit transient stopped with "timestep too small" within a few conversions, with gear and reltol 1e-4, either 1 to 1.5 ns into a CLK fall with the cause unrecorded or with trouble at node VREF. None of these cured it, each tried on the same deck at tt: loads on the comparator's nets (which moved the first stop from 55 to 105 µs), a 100 ps or 10 ns output delay of d_cosim, d_cosim's irreversible flag off, trtol 7 in place of the 1 that ngspice sets when XSPICE devices are present, KLU, rshunt 1e12, gmin 1e-10, chgtol 1e-13 and 1e-12, abstol 1e-10, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed capacitors for the bench sensor and strays, a fixed fine unit in place of the charge meter, and the SAR removed. In the front end without the SAR, an off hv PMOS at the VREF level (the PMOS half of the filter's preset bypass) triggered the stop 116 ns after reset release, and with it removed that front end ran 60 µs. The bypass is now an NMOS alone. Backward Euler (maxord 1) ran on but took 178 s for 30 µs. The trapezoidal rule ran a seven-point ``convert`` deck to the end (see below), but at the strobes that gear reached in the same deck on the same cells the residues differ by up to 10.8 mV, against the 1 mV allowed for a change of simulator setting, and 21 of 30 ``margin`` samples still stopped with it. The benches therefore keep gear, and the stop is not understood. It is the first item to solve, and ``signoff/pending`` lists every row that it leaves unmeasured.
+#. Every whole-circuit transient stopped with "timestep too small", either 1 to 1.5 ns into a CLK fall or at an internal edge, with trouble at node VREF. Loads on the comparator's nets, d_cosim's delay and irreversible flag, trtol 7, KLU, rshunt, gmin, chgtol, abstol, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed bench capacitors, a fixed fine unit and removing the SAR did not cure it, and neither did itl4 of 3, 5, 30 or 100. With ``set ngdebug`` ngspice reports "non-convergence, node vref is nan" at every retry, VREF being the first node that no source fixes. Trapping the first invalid floating-point operation in ngspice (gdb with FE_INVALID enabled) showed its cause. The trial step had grown to 2 ns on the slow 5 ns CLK edge before the phase generator switched, and the whole cascade behind it (phase generator, EXC driver, the fourteen plate drivers) fell into one step. The kit's MOS models, loaded through OSDI, limit no Newton step, so in that step the iterate of the small internal nets of the plate drivers ran to 5·10⁵ V, VREF to 138 V, and PSP103 took the logarithm of −14.1 in the hv PMOS MB5 of the OTA. The solution became NaN, and since ngspice retries a cut step from the last iterate the NaN never left. The same happened with the iterate of the OTA's replica bias nodes during the 10 µs supply ramp (a 33 ns trial step at AVDD 1.5 V) and at the timer-driven EXC edge in ``margin`` (a 7.8 ns trial step). Three changes cure it. The bench clock and reset take 100 ps edges, as from a standard-cell buffer, and the trial code of ``margin`` does the same. The whole-circuit and ``margin`` benches start from the operating point with the supplies up and RST_N low, since start-up from 0 V is the ``startup`` bench's. trtol is 0.5 in place of the 1 that ngspice sets when XSPICE devices are present, so that the step is already small when an internal timer sets off a cascade. With the fast edges alone 4 of 18 ``margin`` runs (six mismatch samples at each corner) still stopped, two in the supply ramp and two at an internal edge. trtol 0.5 or 0.3 made all four run. With trtol 0.5 a further sample (sample 1 at tt) still stopped in the supply ramp, and the start from the operating point made it run.
+
+   trtol 0.5 was measured against trtol 1 on the ``power`` deck at tt (reltol 1e-4, gear, one conversion after the run-up, twelve strobes). The residue OUTP − OUTN at the strobes differs by up to 5.4 mV where the residue is 0.47 V and by 0.04 to 1.65 mV at the fine strobes, so it misses the 1 mV agreement that a change of simulator setting must show. Between trtol 0.5 and 0.3 the residues still differ by up to 2.5 mV, and between trtol 1 and 0.3 by up to 7.0 mV, which is the numerical error of the reltol 1e-4 run itself rather than of the new setting. trtol 0.5 is kept because it is a tightening, needed for the runs to finish, and it costs 20 % more CPU (326 s against 272 s for that deck).
 #. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. The decks keep reltol 1e-4.
 
 Conversions on transistors

@@ -16,21 +16,28 @@
 .include ../../build/xschem/fine_array.spice
 .include ../../build/xschem/coarse_array.spice
 
-* supplies, ramped from 0 V over 10 us
-vavdd avdd 0 pwl(0 0 10u {vdd})
-vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+* supplies, up from the operating point on
+* The run starts from the operating point with RST_N low. With the supplies ramped from 0 V the
+* Newton iterates of the high-impedance bias nodes ran hundreds of volts off during the ramp, the
+* MOS model returned NaN and the run stopped. Start-up from 0 V is the startup bench's.
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
 * reference from 100 ohm with the board's 100 pF, stepped from vref_first to vref_second at t_switch
-vref_source vref_board 0 pwl(0 0 10u {vref*vref_first} {t_switch} {vref*vref_first} {t_switch + 1u} {vref*vref_second})
+vref_source vref_board 0 pwl(0 {vref*vref_first} {t_switch} {vref*vref_first} {t_switch + 1u} {vref*vref_second})
 rref vref_board vref 100
 cref vref 0 100p
 
-* clock, start and reset from DVDD-level sources behind 1 kohm with 5 ns edges, START held high
-vclk clk_source 0 pulse(0 {dvdd} 0 5n 5n {0.5/clock_hz - 5n} {1/clock_hz})
+* clock, start and reset from DVDD-level sources behind 1 kohm, START held high
+* Clock and reset edges take 100 ps, as from a standard-cell buffer. A slow edge lets the step
+* grow before the phase generator switches, and the Newton iterate over the whole cascade then
+* leaves the range where the MOS model is defined (it returns NaN and the run stops).
+vclk clk_source 0 pulse(0 {dvdd} 0 100p 100p {0.5/clock_hz - 100p} {1/clock_hz})
 rclk clk_source clk 1k
-vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 5n} {dvdd})
+* RST_N rises after the last CLK fall before the first conversion, so that no strobe runs before it
+vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 100p} {dvdd})
 rrst rst_source rst_n 1k
-vstart start_source 0 pwl(0 0 10u {dvdd})
+vstart start_source 0 {dvdd}
 rstart start_source start 1k
 
 * fine unit of this corner, in fF

@@ -66,7 +66,7 @@ A conversion takes 11 clock periods. START during a conversion is ignored, and S
 
 You need the tools of the `chip` machine (xschem, ngspice with XSPICE and Icarus co-simulation, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-To convert the bench sensor at a pressure of 2.5 bar at the typical corner and print the code (about 4 minutes of CPU). Note that this run currently stops with "timestep too small" at 35 µs, as `signoff/pending` says:
+To convert the bench sensor at a pressure of 2.5 bar at the typical corner and print the code (about 5 minutes of CPU; it printed code=378):
 
 ```
 make all && signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5
