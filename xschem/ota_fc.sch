@@ -148,11 +148,11 @@ T {sense} 1420 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 400 0 0 {name=CS2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 370 0 0 {name=l23_c0 lab=OUTN}
 C {devices/lab_pin.sym} 1680 430 0 0 {name=l23_c1 lab=VCTRL}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CR1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CR1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l24_c0 lab=RAP}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l24_c1 lab=RBP}
-T {refresh} -20 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 240 600 0 0 {name=CR2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+T {refresh, four times CS: the charge that the switches leave on it moves the output common mode a quarter as far, and it is off the outputs in evaluate} -20 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 240 600 0 0 {name=CR2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 570 0 0 {name=l25_c0 lab=RAN}
 C {devices/lab_pin.sym} 240 630 0 0 {name=l25_c1 lab=RBN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 600 0 0 {name=MS1N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -202,31 +202,31 @@ C {devices/lab_pin.sym} 500 770 0 1 {name=l34_D lab=RBP}
 C {devices/lab_pin.sym} 460 800 0 0 {name=l34_G lab=PH}
 C {devices/lab_pin.sym} 500 830 0 1 {name=l34_S lab=VCTRL}
 C {devices/lab_pin.sym} 500 800 0 1 {name=l34_B lab=VSS}
-T {control side NMOS near 0.9 V, two minimum-width fingers, 0.5 um long so that a one-finger dummy takes back the charge that lands on the isolated node} 460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MD3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {control side NMOS near 0.9 V, two minimum-width fingers; it opens with the CM loop holding VCTRL, so about two thirds of its channel charge lands there} 460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MD3 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 770 0 1 {name=l35_D lab=VCTRL}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l35_G lab=PHB}
 C {devices/lab_pin.sym} 740 830 0 1 {name=l35_S lab=VCTRL}
 C {devices/lab_pin.sym} 740 800 0 1 {name=l35_B lab=VSS}
-T {dummy of MS3} 700 840 0 0 0.2 0.2 {}
+T {dummy of MS3, two thirds of its area, set by simulation at the three corners} 700 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=MS4 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l36_D lab=RBN}
 C {devices/lab_pin.sym} 940 800 0 0 {name=l36_G lab=PH}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l36_S lab=VCTRL}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l36_B lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MD4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MD4 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l37_D lab=VCTRL}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l37_G lab=PHB}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l37_S lab=VCTRL}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l37_B lab=VSS}
 T {dummy of MS4} 1180 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=MS7 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=MS7 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 770 0 1 {name=l38_D lab=RBP}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l38_G lab=PHB}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l38_S lab=VBN}
 C {devices/lab_pin.sym} 1460 800 0 1 {name=l38_B lab=VSS}
-T {as MS3 but with no dummy: RB floats when it opens, so its charge goes to VBN} 1420 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MS8 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum size and no dummy: RB floats when it opens, and the charge left there reaches VCTRL at the next precharge} 1420 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MS8 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 770 0 1 {name=l39_D lab=RBN}
 C {devices/lab_pin.sym} 1660 800 0 0 {name=l39_G lab=PHB}
 C {devices/lab_pin.sym} 1700 830 0 1 {name=l39_S lab=VBN}
