@@ -157,78 +157,78 @@ C {devices/lab_pin.sym} 240 570 0 0 {name=l25_c0 lab=RAN}
 C {devices/lab_pin.sym} 240 630 0 0 {name=l25_c1 lab=RBN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 600 0 0 {name=MS1N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 1 {name=l26_D lab=RAP}
-C {devices/lab_pin.sym} 460 600 0 0 {name=l26_G lab=PH}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l26_G lab=PHO}
 C {devices/lab_pin.sym} 500 630 0 1 {name=l26_S lab=OUTP}
 C {devices/lab_pin.sym} 500 600 0 1 {name=l26_B lab=VSS}
-T {refresh, output side; charge left on RA returns to a driven node} 460 640 0 0 0.2 0.2 {}
+T {refresh, output side on PHO; charge left on RA returns to a driven node} 460 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MS1P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 630 0 1 {name=l27_D lab=RAP}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l27_G lab=PHB}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l27_G lab=PHOB}
 C {devices/lab_pin.sym} 740 570 0 1 {name=l27_S lab=OUTP}
 C {devices/lab_pin.sym} 740 600 0 1 {name=l27_B lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=MS2N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l28_D lab=RAN}
-C {devices/lab_pin.sym} 940 600 0 0 {name=l28_G lab=PH}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l28_G lab=PHO}
 C {devices/lab_pin.sym} 980 630 0 1 {name=l28_S lab=OUTN}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l28_B lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MS2P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l29_D lab=RAN}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l29_G lab=PHB}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l29_G lab=PHOB}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l29_S lab=OUTN}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l29_B lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=MS5N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 570 0 1 {name=l30_D lab=RAP}
-C {devices/lab_pin.sym} 1420 600 0 0 {name=l30_G lab=PHB}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l30_G lab=PHE}
 C {devices/lab_pin.sym} 1460 630 0 1 {name=l30_S lab=VCM}
 C {devices/lab_pin.sym} 1460 600 0 1 {name=l30_B lab=VSS}
-T {sample from the reference node, never from the held VREFF} 1420 640 0 0 0.2 0.2 {}
+T {sample from the reference node on PHE, never from the held VREFF} 1420 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MS5P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 630 0 1 {name=l31_D lab=RAP}
-C {devices/lab_pin.sym} 1660 600 0 0 {name=l31_G lab=PH}
+C {devices/lab_pin.sym} 1660 600 0 0 {name=l31_G lab=PHEB}
 C {devices/lab_pin.sym} 1700 570 0 1 {name=l31_S lab=VCM}
 C {devices/lab_pin.sym} 1700 600 0 1 {name=l31_B lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MS6N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l32_D lab=RAN}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l32_G lab=PHB}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l32_G lab=PHE}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l32_S lab=VCM}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l32_B lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=MS6P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 830 0 1 {name=l33_D lab=RAN}
-C {devices/lab_pin.sym} 220 800 0 0 {name=l33_G lab=PH}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l33_G lab=PHEB}
 C {devices/lab_pin.sym} 260 770 0 1 {name=l33_S lab=VCM}
 C {devices/lab_pin.sym} 260 800 0 1 {name=l33_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=MS3 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=MS3 l=0.45u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 770 0 1 {name=l34_D lab=RBP}
-C {devices/lab_pin.sym} 460 800 0 0 {name=l34_G lab=PH}
+C {devices/lab_pin.sym} 460 800 0 0 {name=l34_G lab=PHC}
 C {devices/lab_pin.sym} 500 830 0 1 {name=l34_S lab=VCTRL}
 C {devices/lab_pin.sym} 500 800 0 1 {name=l34_B lab=VSS}
-T {control side NMOS near 0.9 V, two minimum-width fingers; it opens with the CM loop holding VCTRL, so about two thirds of its channel charge lands there} 460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MD3 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {control side NMOS near 0.9 V, two minimum fingers on PHC; it opens while RA still sits on the output, so its charge splits about evenly} 460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MD3 l=0.45u w=0.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 770 0 1 {name=l35_D lab=VCTRL}
-C {devices/lab_pin.sym} 700 800 0 0 {name=l35_G lab=PHB}
+C {devices/lab_pin.sym} 700 800 0 0 {name=l35_G lab=PHCB}
 C {devices/lab_pin.sym} 740 830 0 1 {name=l35_S lab=VCTRL}
 C {devices/lab_pin.sym} 740 800 0 1 {name=l35_B lab=VSS}
-T {dummy of MS3, two thirds of its area, set by simulation at the three corners} 700 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=MS4 l=0.5u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {dummy of MS3 on PHCB, a little over half its area for the share that reaches VCTRL, set by simulation at the three corners and with the level shifter driving PH} 700 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=MS4 l=0.45u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l36_D lab=RBN}
-C {devices/lab_pin.sym} 940 800 0 0 {name=l36_G lab=PH}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l36_G lab=PHC}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l36_S lab=VCTRL}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l36_B lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MD4 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MD4 l=0.45u w=0.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l37_D lab=VCTRL}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l37_G lab=PHB}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l37_G lab=PHCB}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l37_S lab=VCTRL}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l37_B lab=VSS}
 T {dummy of MS4} 1180 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=MS7 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=MS7 l=0.45u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 770 0 1 {name=l38_D lab=RBP}
-C {devices/lab_pin.sym} 1420 800 0 0 {name=l38_G lab=PHB}
+C {devices/lab_pin.sym} 1420 800 0 0 {name=l38_G lab=PHE}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l38_S lab=VBN}
 C {devices/lab_pin.sym} 1460 800 0 1 {name=l38_B lab=VSS}
-T {minimum size and no dummy: RB floats when it opens, and the charge left there reaches VCTRL at the next precharge} 1420 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MS8 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {as MS3 on PHE with no dummy: the charge that it leaves on RB as it opens returns the share of the MS3 channel that the dummy does not} 1420 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MS8 l=0.45u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 770 0 1 {name=l39_D lab=RBN}
-C {devices/lab_pin.sym} 1660 800 0 0 {name=l39_G lab=PHB}
+C {devices/lab_pin.sym} 1660 800 0 0 {name=l39_G lab=PHE}
 C {devices/lab_pin.sym} 1700 830 0 1 {name=l39_S lab=VBN}
 C {devices/lab_pin.sym} 1700 800 0 1 {name=l39_B lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MP2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 500 970 0 1 {name=l42_D lab=VCTRL}
 C {devices/lab_pin.sym} 460 1000 0 0 {name=l42_G lab=PRESET}
 C {devices/lab_pin.sym} 500 1030 0 1 {name=l42_S lab=VBN}
 C {devices/lab_pin.sym} 500 1000 0 1 {name=l42_B lab=VSS}
-T {as MS3} 460 1040 0 0 0.2 0.2 {}
+T {VCTRL onto VBN in preset, two minimum-width fingers 0.5 um long} 460 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MD9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 970 0 1 {name=l43_D lab=VCTRL}
 C {devices/lab_pin.sym} 700 1000 0 0 {name=l43_G lab=PRESETB}
@@ -303,3 +303,196 @@ C {devices/lab_pin.sym} 1440 1430 0 0 {name=l58_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1680 1400 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1680 1370 0 0 {name=l59_c0 lab=RBN}
 C {devices/lab_pin.sym} 1680 1430 0 0 {name=l59_c1 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MG1P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l60_S lab=AVDD}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l60_G lab=PH}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l60_D lab=PHN}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l60_B lab=AVDD}
+T {local non-overlapping CMFB phases, because PH and PHB from the level shifter overlap by about 0.6 ns; minimum hv inverter, PMOS twice as wide} -20 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1600 0 0 {name=MG1N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1570 0 1 {name=l61_D lab=PHN}
+C {devices/lab_pin.sym} 220 1600 0 0 {name=l61_G lab=PH}
+C {devices/lab_pin.sym} 260 1630 0 1 {name=l61_S lab=VSS}
+C {devices/lab_pin.sym} 260 1600 0 1 {name=l61_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 1600 0 0 {name=MG2P l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 1570 0 1 {name=l62_S lab=AVDD}
+C {devices/lab_pin.sym} 460 1600 0 0 {name=l62_G lab=PHN}
+C {devices/lab_pin.sym} 500 1630 0 1 {name=l62_D lab=PC0M}
+C {devices/lab_pin.sym} 500 1600 0 1 {name=l62_B lab=AVDD}
+T {PC0 high only while PH is high and PHB low, so that the sequence starts at the first edge into evaluate and ends at the last out of it; series PMOS doubled} 460 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1600 0 0 {name=MG3P l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1570 0 1 {name=l63_S lab=PC0M}
+C {devices/lab_pin.sym} 700 1600 0 0 {name=l63_G lab=PHB}
+C {devices/lab_pin.sym} 740 1630 0 1 {name=l63_D lab=PC0}
+C {devices/lab_pin.sym} 740 1600 0 1 {name=l63_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1600 0 0 {name=MG2N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1570 0 1 {name=l64_D lab=PC0}
+C {devices/lab_pin.sym} 940 1600 0 0 {name=l64_G lab=PHN}
+C {devices/lab_pin.sym} 980 1630 0 1 {name=l64_S lab=VSS}
+C {devices/lab_pin.sym} 980 1600 0 1 {name=l64_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=MG3N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l65_D lab=PC0}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l65_G lab=PHB}
+C {devices/lab_pin.sym} 1220 1630 0 1 {name=l65_S lab=VSS}
+C {devices/lab_pin.sym} 1220 1600 0 1 {name=l65_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1600 0 0 {name=MG4P l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1570 0 1 {name=l66_S lab=AVDD}
+C {devices/lab_pin.sym} 1420 1600 0 0 {name=l66_G lab=PC0}
+C {devices/lab_pin.sym} 1460 1630 0 1 {name=l66_D lab=PC0D}
+C {devices/lab_pin.sym} 1460 1600 0 1 {name=l66_B lab=AVDD}
+T {delay stage of about 1 ns; the NMOS twice as long as the PMOS, so that both edges take about as long} 1420 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=MG4N l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1570 0 1 {name=l67_D lab=PC0D}
+C {devices/lab_pin.sym} 1660 1600 0 0 {name=l67_G lab=PC0}
+C {devices/lab_pin.sym} 1700 1630 0 1 {name=l67_S lab=VSS}
+C {devices/lab_pin.sym} 1700 1600 0 1 {name=l67_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MG5P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l68_S lab=AVDD}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l68_G lab=PC0D}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l68_D lab=PHO}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l68_B lab=AVDD}
+T {restores the edge; PHO drives the output side of the refresh} -20 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1800 0 0 {name=MG5N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1770 0 1 {name=l69_D lab=PHO}
+C {devices/lab_pin.sym} 220 1800 0 0 {name=l69_G lab=PC0D}
+C {devices/lab_pin.sym} 260 1830 0 1 {name=l69_S lab=VSS}
+C {devices/lab_pin.sym} 260 1800 0 1 {name=l69_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 1800 0 0 {name=MG6P l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 1770 0 1 {name=l70_S lab=AVDD}
+C {devices/lab_pin.sym} 460 1800 0 0 {name=l70_G lab=PHO}
+C {devices/lab_pin.sym} 500 1830 0 1 {name=l70_D lab=PHOD}
+C {devices/lab_pin.sym} 500 1800 0 1 {name=l70_B lab=AVDD}
+T {second delay stage, as MG4} 460 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1800 0 0 {name=MG6N l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1770 0 1 {name=l71_D lab=PHOD}
+C {devices/lab_pin.sym} 700 1800 0 0 {name=l71_G lab=PHO}
+C {devices/lab_pin.sym} 740 1830 0 1 {name=l71_S lab=VSS}
+C {devices/lab_pin.sym} 740 1800 0 1 {name=l71_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1800 0 0 {name=MG7P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1770 0 1 {name=l72_S lab=AVDD}
+C {devices/lab_pin.sym} 940 1800 0 0 {name=l72_G lab=PHOD}
+C {devices/lab_pin.sym} 980 1830 0 1 {name=l72_D lab=PC2}
+C {devices/lab_pin.sym} 980 1800 0 1 {name=l72_B lab=AVDD}
+T {as MG5} 940 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MG7N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l73_D lab=PC2}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l73_G lab=PHOD}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l73_S lab=VSS}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l73_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1800 0 0 {name=MG8P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1770 0 1 {name=l74_S lab=AVDD}
+C {devices/lab_pin.sym} 1420 1800 0 0 {name=l74_G lab=PHO}
+C {devices/lab_pin.sym} 1460 1830 0 1 {name=l74_D lab=PHOB}
+C {devices/lab_pin.sym} 1460 1800 0 1 {name=l74_B lab=AVDD}
+T {PHOB for the PMOS of the output side} 1420 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1800 0 0 {name=MG8N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1770 0 1 {name=l75_D lab=PHOB}
+C {devices/lab_pin.sym} 1660 1800 0 0 {name=l75_G lab=PHO}
+C {devices/lab_pin.sym} 1700 1830 0 1 {name=l75_S lab=VSS}
+C {devices/lab_pin.sym} 1700 1800 0 1 {name=l75_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MG9P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l76_S lab=AVDD}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l76_G lab=PC0}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l76_D lab=PHCB}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l76_B lab=AVDD}
+T {PHC = PC0 and PC2: the control side opens first and closes last; series NMOS doubled} -20 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 2000 0 0 {name=MG10P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1970 0 1 {name=l77_S lab=AVDD}
+C {devices/lab_pin.sym} 220 2000 0 0 {name=l77_G lab=PC2}
+C {devices/lab_pin.sym} 260 2030 0 1 {name=l77_D lab=PHCB}
+C {devices/lab_pin.sym} 260 2000 0 1 {name=l77_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2000 0 0 {name=MG9N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 1970 0 1 {name=l78_D lab=PHCB}
+C {devices/lab_pin.sym} 460 2000 0 0 {name=l78_G lab=PC0}
+C {devices/lab_pin.sym} 500 2030 0 1 {name=l78_S lab=PHCM}
+C {devices/lab_pin.sym} 500 2000 0 1 {name=l78_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2000 0 0 {name=MG10N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1970 0 1 {name=l79_D lab=PHCM}
+C {devices/lab_pin.sym} 700 2000 0 0 {name=l79_G lab=PC2}
+C {devices/lab_pin.sym} 740 2030 0 1 {name=l79_S lab=VSS}
+C {devices/lab_pin.sym} 740 2000 0 1 {name=l79_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 2000 0 0 {name=MG11P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1970 0 1 {name=l80_S lab=AVDD}
+C {devices/lab_pin.sym} 940 2000 0 0 {name=l80_G lab=PHCB}
+C {devices/lab_pin.sym} 980 2030 0 1 {name=l80_D lab=PHC}
+C {devices/lab_pin.sym} 980 2000 0 1 {name=l80_B lab=AVDD}
+T {PHC inverter, minimum} 940 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2000 0 0 {name=MG11N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1970 0 1 {name=l81_D lab=PHC}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l81_G lab=PHCB}
+C {devices/lab_pin.sym} 1220 2030 0 1 {name=l81_S lab=VSS}
+C {devices/lab_pin.sym} 1220 2000 0 1 {name=l81_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 2000 0 0 {name=MG12P l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1970 0 1 {name=l82_S lab=AVDD}
+C {devices/lab_pin.sym} 1420 2000 0 0 {name=l82_G lab=PC0}
+C {devices/lab_pin.sym} 1460 2030 0 1 {name=l82_D lab=PHEM}
+C {devices/lab_pin.sym} 1460 2000 0 1 {name=l82_B lab=AVDD}
+T {PHE = neither PC0 nor PC2: evaluate side closes after PHO has opened and opens before PHO closes; series PMOS doubled} 1420 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2000 0 0 {name=MG13P l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1970 0 1 {name=l83_S lab=PHEM}
+C {devices/lab_pin.sym} 1660 2000 0 0 {name=l83_G lab=PC2}
+C {devices/lab_pin.sym} 1700 2030 0 1 {name=l83_D lab=PHE}
+C {devices/lab_pin.sym} 1700 2000 0 1 {name=l83_B lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=MG12N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l84_D lab=PHE}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l84_G lab=PC0}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l84_S lab=VSS}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l84_B lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 2200 0 0 {name=MG13N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2170 0 1 {name=l85_D lab=PHE}
+C {devices/lab_pin.sym} 220 2200 0 0 {name=l85_G lab=PC2}
+C {devices/lab_pin.sym} 260 2230 0 1 {name=l85_S lab=VSS}
+C {devices/lab_pin.sym} 260 2200 0 1 {name=l85_B lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 2200 0 0 {name=MG14P l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 2170 0 1 {name=l86_S lab=AVDD}
+C {devices/lab_pin.sym} 460 2200 0 0 {name=l86_G lab=PHE}
+C {devices/lab_pin.sym} 500 2230 0 1 {name=l86_D lab=PHEB}
+C {devices/lab_pin.sym} 500 2200 0 1 {name=l86_B lab=AVDD}
+T {PHEB for the PMOS of the evaluate side} 460 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2200 0 0 {name=MG14N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 2170 0 1 {name=l87_D lab=PHEB}
+C {devices/lab_pin.sym} 700 2200 0 0 {name=l87_G lab=PHE}
+C {devices/lab_pin.sym} 740 2230 0 1 {name=l87_S lab=VSS}
+C {devices/lab_pin.sym} 740 2200 0 1 {name=l87_B lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l88_c0 lab=PHN}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l88_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 2400 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 240 2370 0 0 {name=l89_c0 lab=PC0M}
+C {devices/lab_pin.sym} 240 2430 0 0 {name=l89_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 2400 0 0 {name=CW18 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 480 2370 0 0 {name=l90_c0 lab=PC0}
+C {devices/lab_pin.sym} 480 2430 0 0 {name=l90_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 2400 0 0 {name=CW19 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 720 2370 0 0 {name=l91_c0 lab=PC0D}
+C {devices/lab_pin.sym} 720 2430 0 0 {name=l91_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 2400 0 0 {name=CW20 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 960 2370 0 0 {name=l92_c0 lab=PHO}
+C {devices/lab_pin.sym} 960 2430 0 0 {name=l92_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2400 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l93_c0 lab=PHOD}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l93_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 2400 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1440 2370 0 0 {name=l94_c0 lab=PC2}
+C {devices/lab_pin.sym} 1440 2430 0 0 {name=l94_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1680 2400 0 0 {name=CW23 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1680 2370 0 0 {name=l95_c0 lab=PHOB}
+C {devices/lab_pin.sym} 1680 2430 0 0 {name=l95_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW24 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2570 0 0 {name=l96_c0 lab=PHCB}
+C {devices/lab_pin.sym} 0 2630 0 0 {name=l96_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 2600 0 0 {name=CW25 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 240 2570 0 0 {name=l97_c0 lab=PHCM}
+C {devices/lab_pin.sym} 240 2630 0 0 {name=l97_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 2600 0 0 {name=CW26 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 480 2570 0 0 {name=l98_c0 lab=PHC}
+C {devices/lab_pin.sym} 480 2630 0 0 {name=l98_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 2600 0 0 {name=CW27 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 720 2570 0 0 {name=l99_c0 lab=PHEM}
+C {devices/lab_pin.sym} 720 2630 0 0 {name=l99_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 2600 0 0 {name=CW28 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 960 2570 0 0 {name=l100_c0 lab=PHE}
+C {devices/lab_pin.sym} 960 2630 0 0 {name=l100_c1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2600 0 0 {name=CW29 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2570 0 0 {name=l101_c0 lab=PHEB}
+C {devices/lab_pin.sym} 1200 2630 0 0 {name=l101_c1 lab=VSS}
