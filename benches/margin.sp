@@ -38,15 +38,15 @@ ckeep keep 0 20f
 .control
 set num_threads=1
 
-tran 200n 30u
+tran 200n 25.05u
 
 * residues just before each strobe, and the decisions after it
 meas tran outp_keep find v(xfront.outp) at=14.98u
 meas tran outn_keep find v(xfront.outn) at=14.98u
 meas tran outp_reject find v(xfront.outp) at=24.98u
 meas tran outn_reject find v(xfront.outn) at=24.98u
-meas tran keep_first find v(keep) at=19u
-meas tran keep_second find v(keep) at=29u
+meas tran keep_first find v(keep) at=15.04u
+meas tran keep_second find v(keep) at=25.04u
 let residue_keep_mv = (outn_keep - outp_keep)/2*1e3
 let residue_reject_mv = (outp_reject - outn_reject)/2*1e3
 let decisions_right = (keep_first gt 0.5) * (keep_second lt 0.5)

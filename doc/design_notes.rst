@@ -48,12 +48,13 @@ Each failure is kept with its cause and its fix.
 #. The comparator's internal nets had no wire load, and in a strobe that passed P1 went to −0.93 V and LCKN to 3.38 V. Every net now carries 2 fF. Its diode-loaded preamplifier went into triode at a low input common mode at ff_hot (gain 0.47 at 0.6 V), so the loads are now rppd near 0.4 V. The latch reset then kicked AP to −1.04 V, which a 165 fF cmim on each preamplifier output limits to −0.22 V. CK was pushed to −0.37 V by CKN's edge, and a 10 fF cmim on CK with a slower STBN brings it to −0.13 V. The ``comparator`` bench shows a worst excursion of 224 mV outside the rails.
 #. The output common mode sat 52 mV off after the preset, because the cascodes were switched off in preset and the sinks put the difference onto VCTRL at release. The OTA now keeps running in preset and only OUTN is preset, since a preset of OUTP fought the loop through the reset switch.
 #. The CMFB's replica bias latched low at ss_cold (VBN 0.58 V in place of 0.92 V), because VBN and VBPC depended on each other. MB7 now takes its gate from VBNC.
-#. The refresh capacitors of the CMFB switched onto the held VREFF at every evaluate. They now refresh from VREFC, the filter node ahead of the hold switch, which has a 2 pF capacitor of its own. The common-mode error after one refresh is still 6.3 mV at tt and 9.5 mV at ff_hot (``stability``), above its 4 mV share of Verr. It comes from the charge of the refresh switches as they open. Capacitors of 200 fF halve it but push the evaluate time constant at ss_cold to 0.537 µs against 0.5 µs, so they were not taken.
+#. The refresh capacitors of the CMFB switched onto the held VREFF at every evaluate. They now refresh from VREFC, the filter node ahead of the hold switch, which has a 2 pF capacitor of its own.
+#. The common-mode error after one CMFB refresh (6.3 mV at tt, 9.5 mV at ff_hot in ``stability``) hid its build-up. Over several periods the error grows until the switch charge left each period equals what the refresh pulls back, and with the level shifter's phases the output common mode sat 21 to 42 mV under VREFF in evaluate, the 18 to 34 mV seen at the fine strobes of a conversion. The charge came from the refresh switches, not from the replica: with ideal switches the error was within 0.9 mV. The dummies on VCTRL were sized for an even split of MS3's charge, but with the CM loop holding VCTRL about two thirds of it landed there, and MS7 left its charge on the floating RB node for the next share. The level shifter's PH and PHB also overlap by about 0.6 ns, so MS3 and MS7 joined VCTRL to VBN at every edge. A larger CR with resized dummies brought the one-refresh error to 1.6 mV but left evaluate 13 to 22 mV off with the real phases, and a two-phase generator left 6 to 12 mV, because MS1N opens before MS3 on the same edge and RA then floats. The OTA now makes three ordered, non-overlapping phases of its own from PH and PHB (28 hv devices): the VCTRL side opens first and closes last, the output side switches in between, and MS5 to MS8 conduct only while the output side is open. CS is unchanged, because it sets the evaluate time constant (0.419 µs at ss_cold against 0.5 µs). The ``cmfb`` bench runs six 100 kHz periods through the level shifter and swings OUTP 0.5 V each way. It gives the common mode within 0.73 mV of VREFF in precharge and within 2.4 mV in evaluate at every corner, and ``stability`` gives 0.47, −0.32 and 1.16 mV after one refresh at tt, ss_cold and ff_hot.
 #. The hold switch's own step was −0.1 mV, which reached OUTP times 240. A 0.5 µm long NMOS with a one-finger dummy brings it to 1.5 to 5 µV over corners and VREF 0.9 to 1.1 V (``vref_filter``).
 #. A plate whose only DC path is its closed VREF switch failed the ss_cold operating point of the ``drivers`` bench. The bench now gives the plate 1 GΩ.
 #. The fallback timer of ``phase_gen`` shrank to 429 ns at ff_hot once its Schmitt trigger was replaced by an inverter, which trips at DVDD/2. Its resistor went from 8 to 14 legs, so the fallback is 0.75 to 1.3 µs.
 #. The ``range`` bench took the drift of the charge count 50 ns after the evaluate edge. With the EXC driver in the bench (it now hands the plate drivers their phases), VREF was still recovering there and every bit gained about 0.6 fC, fine bit 0 by 6.4 %. The drift is now taken at 0.35 µs, and the bit charges agree with the first method within 0.04 %, fine bit 0 within 0.2 %.
-#. Every whole-circuit transient stopped with "timestep too small", either 1 to 1.5 ns into a CLK fall or at an internal edge, with trouble at node VREF. Loads on the comparator's nets, d_cosim's delay and irreversible flag, trtol 7, KLU, rshunt, gmin, chgtol, abstol, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed bench capacitors, a fixed fine unit and removing the SAR did not cure it, and neither did itl4 of 3, 5, 30 or 100. With ``set ngdebug`` ngspice reports "non-convergence, node vref is nan" at every retry, VREF being the first node that no source fixes. Trapping the first invalid floating-point operation in ngspice (gdb with FE_INVALID enabled) showed its cause. The trial step had grown to 2 ns on the slow 5 ns CLK edge before the phase generator switched, and the whole cascade behind it (phase generator, EXC driver, the fourteen plate drivers) fell into one step. The kit's MOS models, loaded through OSDI, limit no Newton step, so in that step the iterate of the small internal nets of the plate drivers ran to 5·10⁵ V, VREF to 138 V, and PSP103 took the logarithm of −14.1 in the hv PMOS MB5 of the OTA. The solution became NaN, and since ngspice retries a cut step from the last iterate the NaN never left. The same happened with the iterate of the OTA's replica bias nodes during the 10 µs supply ramp (a 33 ns trial step at AVDD 1.5 V) and at the timer-driven EXC edge in ``margin`` (a 7.8 ns trial step). Three changes cure it. The bench clock and reset take 100 ps edges, as from a standard-cell buffer, and the trial code of ``margin`` does the same. The whole-circuit and ``margin`` benches start from the operating point with the supplies up and RST_N low, since start-up from 0 V is the ``startup`` bench's. trtol is 0.5 in place of the 1 that ngspice sets when XSPICE devices are present, so that the step is already small when an internal timer sets off a cascade. With the fast edges alone 4 of 18 ``margin`` runs (six mismatch samples at each corner) still stopped, two in the supply ramp and two at an internal edge. trtol 0.5 or 0.3 made all four run. With trtol 0.5 a further sample (sample 1 at tt) still stopped in the supply ramp, and the start from the operating point made it run.
+#. Every whole-circuit transient stopped with "timestep too small", either 1 to 1.5 ns into a CLK fall or at an internal edge, with trouble at node VREF. Loads on the comparator's nets, d_cosim's delay and irreversible flag, trtol 7, KLU, rshunt, gmin, chgtol, abstol, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed bench capacitors, a fixed fine unit and removing the SAR did not cure it, and neither did itl4 of 3, 5, 30 or 100. With ``set ngdebug`` ngspice reports "non-convergence, node vref is nan" at every retry, VREF being the first node that no source fixes. Trapping the first invalid floating-point operation in ngspice (gdb with FE_INVALID enabled) showed its cause. The trial step had grown to 2 ns on the slow 5 ns CLK edge before the phase generator switched, and the whole cascade behind it (phase generator, EXC driver, the fourteen plate drivers) fell into one step. The kit's MOS models, loaded through OSDI, limit no Newton step, so in that step the iterate of the small internal nets of the plate drivers ran to 5·10⁵ V, VREF to 138 V, and PSP103 took the logarithm of −14.1 in the hv PMOS MB5 of the OTA. The solution became NaN, and since ngspice retries a cut step from the last iterate the NaN never left. The same happened with the iterate of the OTA's replica bias nodes during the 10 µs supply ramp (a 33 ns trial step at AVDD 1.5 V) and at the timer-driven EXC edge in ``margin`` (a 7.8 ns trial step). Three changes cure it. The bench clock and reset take 100 ps edges, as from a standard-cell buffer, and the trial code of ``margin`` does the same. The whole-circuit and ``margin`` benches ramp their supplies in 200 ns with RST_N low, in place of 10 µs, since start-up over a slow ramp is the ``startup`` bench's. An operating point at full supply served as well until the CMFB's own phase generator came in, and then it no longer converged at tt. trtol is 0.5 in place of the 1 that ngspice sets when XSPICE devices are present, so that the step is already small when an internal timer sets off a cascade. With the fast edges alone 4 of 18 ``margin`` runs (six mismatch samples at each corner) still stopped, two in the supply ramp and two at an internal edge. trtol 0.5 or 0.3 made all four run. With trtol 0.5 a further sample (sample 1 at tt) still stopped in the 10 µs supply ramp, and a start without the slow ramp made it run.
 
    trtol 0.5 was measured against trtol 1 on the ``power`` deck at tt (reltol 1e-4, gear, one conversion after the run-up, twelve strobes). The residue OUTP − OUTN at the strobes differs by up to 5.4 mV where the residue is 0.47 V and by 0.04 to 1.65 mV at the fine strobes, so it misses the 1 mV agreement that a change of simulator setting must show. Between trtol 0.5 and 0.3 the residues still differ by up to 2.5 mV, and between trtol 1 and 0.3 by up to 7.0 mV, which is the numerical error of the reltol 1e-4 run itself rather than of the new setting. trtol 0.5 is kept because it is a tightening, needed for the runs to finish, and it costs 20 % more CPU (326 s against 272 s for that deck).
 #. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. The decks keep reltol 1e-4.

@@ -16,15 +16,15 @@
 .include ../../build/xschem/fine_array.spice
 .include ../../build/xschem/coarse_array.spice
 
-* supplies, up from the operating point on
-* The run starts from the operating point with RST_N low. With the supplies ramped from 0 V the
-* Newton iterates of the high-impedance bias nodes ran hundreds of volts off during the ramp, the
-* MOS model returned NaN and the run stopped. Start-up from 0 V is the startup bench's.
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies, ramped from 0 V in 200 ns with RST_N low
+* Over a 10 us ramp the step grew to tens of ns, the Newton iterates of the high-impedance bias
+* nodes ran hundreds of volts off, the MOS model returned NaN and the run stopped. An operating
+* point at full supply does not converge at tt. Start-up over a slow ramp is the startup bench's.
+vavdd avdd 0 pwl(0 0 200n {vdd})
+vdvdd dvdd 0 pwl(0 0 200n {dvdd})
 
 * reference from 100 ohm with the board's 100 pF, stepped from vref_first to vref_second at t_switch
-vref_source vref_board 0 pwl(0 {vref*vref_first} {t_switch} {vref*vref_first} {t_switch + 1u} {vref*vref_second})
+vref_source vref_board 0 pwl(0 0 200n {vref*vref_first} {t_switch} {vref*vref_first} {t_switch + 1u} {vref*vref_second})
 rref vref_board vref 100
 cref vref 0 100p
 
@@ -37,7 +37,7 @@ rclk clk_source clk 1k
 * RST_N rises after the last CLK fall before the first conversion, so that no strobe runs before it
 vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 100p} {dvdd})
 rrst rst_source rst_n 1k
-vstart start_source 0 {dvdd}
+vstart start_source 0 pwl(0 0 200n {dvdd})
 rstart start_source start 1k
 
 * fine unit of this corner, in fF
