@@ -56,12 +56,56 @@ Each failure is kept with its cause and its fix.
 #. Every whole-circuit transient stopped with "timestep too small" within a few conversions, with gear and reltol 1e-4, either 1 to 1.5 ns into a CLK fall with the cause unrecorded or with trouble at node VREF. None of these cured it, each tried on the same deck at tt: loads on the comparator's nets (which moved the first stop from 55 to 105 µs), a 100 ps or 10 ns output delay of d_cosim, d_cosim's irreversible flag off, trtol 7 in place of the 1 that ngspice sets when XSPICE devices are present, KLU, rshunt 1e12, gmin 1e-10, chgtol 1e-13 and 1e-12, abstol 1e-10, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed capacitors for the bench sensor and strays, a fixed fine unit in place of the charge meter, and the SAR removed. In the front end without the SAR, an off hv PMOS at the VREF level (the PMOS half of the filter's preset bypass) triggered the stop 116 ns after reset release, and with it removed that front end ran 60 µs. The bypass is now an NMOS alone. Backward Euler (maxord 1) ran on but took 178 s for 30 µs. The trapezoidal rule ran a seven-point ``convert`` deck to the end (see below), but at the strobes that gear reached in the same deck on the same cells the residues differ by up to 10.8 mV, against the 1 mV allowed for a change of simulator setting, and 21 of 30 ``margin`` samples still stopped with it. The benches therefore keep gear, and the stop is not understood. It is the first item to solve, and ``signoff/pending`` lists every row that it leaves unmeasured.
 #. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. The decks keep reltol 1e-4.
 
+#. The ``noise`` bench needs evaluate as a DC operating point. A 1 PΩ resistor from OUTP to VG in place of the open reset switch let the pA of gmin on VG hold OUTP 1.2 V above VG, with the OTA at its rail, and any smaller resistor (1 GΩ down to 1 Ω) or an inductor left Newton without a solution. The bench now pins VG, OUTP and OUTN to the precharge level and VCTRL to VBN, each through 1 PH, and holds VREFF at VREFC through 1 TΩ.
+#. The bit drivers' dynamic nodes (PULL of a trial bit sits between two off PMOS) stopped that operating point at ss_cold, and 1 TΩ to each such node did not help. The bench drives the plates from VREF and VSS through 1 kΩ instead, whose noise stands in for the drivers'. At tt the drivers gave 7 % of the reset term's power and the resistors give 8 %.
+
 Conversions on transistors
 --------------------------
 
 The seven-point ``convert`` deck, run directly in ngspice at tt with the trapezoidal rule (not the benches' gear, see the design failures), converted every point to the nearest code. These are the first conversion after RST_N (463.95 units to 464), 464.05 to 464, 811.95 and 812.05 to 812, 0.95 to 1, 937.95 to 938 and 950 to full scale (939). The worst error is 0.05 LSB, and DONE rose every 11 periods. The fine unit read by the charge meter was 10.056 fF.
 
 At every strobe of that run the residue and the common mode were read. Once the outputs leave the rails in the fine steps, the output common mode sits 18 to 34 mV under VREFF. Because only OUTP is fed back this is a threshold shift of up to about 0.6 LSB, larger than the 6.3 mV that ``stability`` shows after one refresh, and it is the main error left. In a four-point ``convert`` run at ff_hot with the trapezoidal rule the first conversion after RST_N gave 811 for 811.95 units, an error of −0.95 LSB, which points to the same shift. Taking the common mode out of the decision, as the plan allows, is the next step.
+
+Code noise
+----------
+
+ngspice has no periodic noise analysis, so the ``noise`` bench estimates the code noise from ``.noise`` on the schematic. It holds the front end in evaluate at trial code 460, with a 4.6 pF bench sensor and 10 pF on each of its terminals. Each term is referred to the decision as charge on VG over VREF·Cu, where the fine unit Cu is read from an AC probe copy of the fine array in the same run. Three terms add in power:
+
+- the noise of OUTP − OUTN in evaluate from 1 Hz to 1 GHz, over the charge gain to OUTP − OUTN;
+- the noise of VG with the reset switch closed, which is frozen on the whole VG capacitance as the switch opens;
+- kT/C of the whole VG capacitance, for the opening itself, because the closed loop holds back the switch's own noise (0.1 % of VG's power at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VG capacitance
+     - Evaluate
+     - Reset
+     - kT/C
+     - Code noise
+   * - tt
+     - 24.7 pF
+     - 0.037 LSB
+     - 0.076 LSB
+     - 0.032 LSB
+     - 0.090 LSB
+   * - ss_cold
+     - 25.7 pF
+     - 0.031 LSB
+     - 0.063 LSB
+     - 0.026 LSB
+     - 0.075 LSB
+   * - ff_hot
+     - 23.7 pF
+     - 0.044 LSB
+     - 0.089 LSB
+     - 0.038 LSB
+     - 0.107 LSB
+
+Half of the evaluate term's power and an eighth of the reset term's lie below 30 kHz, mostly flicker noise of the input pair and the sinks. The reset at every bit cancels that part in the converter, so the figure errs high. The comparator's own noise, about 50 µV at its input against 122 mV for one LSB at the decision, is left out.
+
+A hand estimate at tt agrees. The input pair (0.374 mS), the sinks (0.158 mS) and the sources (0.035 mS) give 9.5 nV/√Hz at the input, and with the noise gain of 299 to OUTP − OUTN and the closed-loop bandwidth of 447 kHz that is 2.37 mV of channel noise at the decision, which the channel noise that ngspice reports matches. kT/C of 24.7 pF is 0.032 LSB. In precharge the OTA follows with about 2.4 MHz of bandwidth and leaves 18 µV of its channel noise on VG against the 30.8 µV simulated, where the bias cell adds a further 28 % of the power.
 
 CPU time of a conversion
 ------------------------
@@ -125,6 +169,9 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
    * - ``margin``
      - 30 mismatch samples at tt, 15 of them stopped
      - 18.7 min in all
+   * - ``noise``
+     - tt, signoff overhead included
+     - 5 s
    * - ``pressure``
      - tt, one conversion after a 30 µs run-up
      - 239 s

@@ -40,6 +40,7 @@ Each figure below comes from a run of `signoff` on the schematic (no layout has 
 | vref_shift | at most 1 LSB | 0 LSB at ss_cold, and the transient stops at tt and ff_hot | `bash .ci/run` |
 | conversion_typical, code_error | 1 LSB | not met: the whole-circuit transient stops with "timestep too small" (see `signoff/pending`) | `bash .ci/run` |
 | residue_margin | 0 mV at 3σ | 20.3 mV without mismatch, half of the 30 samples stop | `signoff sim signoff/hescap.toml margin --corner tt` |
+| code_noise (stretch) | at most 0.2 LSB rms | 0.107 LSB worst (ff_hot), an estimate from .noise | `signoff sim signoff/hescap.toml noise` at tt, ss_cold and ff_hot |
 
 The whole-circuit benches (convert, stray, vref, power, convert_200k, pressure) run the transistors with the SAR logic co-simulated through d_cosim, as one transient of back-to-back conversions with START held high. The first conversion follows the release of RST_N and counts. The fine unit is read inside the same transient by a charge meter on a probe copy of the fine array, and the bench capacitance is set in those units.
 
