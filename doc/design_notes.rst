@@ -59,12 +59,56 @@ Each failure is kept with its cause and its fix.
    trtol 0.5 was measured against trtol 1 on the ``power`` deck at tt (reltol 1e-4, gear, one conversion after the run-up, twelve strobes). The residue OUTP − OUTN at the strobes differs by up to 5.4 mV where the residue is 0.47 V and by 0.04 to 1.65 mV at the fine strobes, so it misses the 1 mV agreement that a change of simulator setting must show. Between trtol 0.5 and 0.3 the residues still differ by up to 2.5 mV, and between trtol 1 and 0.3 by up to 7.0 mV, which is the numerical error of the reltol 1e-4 run itself rather than of the new setting. trtol 0.5 is kept because it is a tightening, needed for the runs to finish, and it costs 20 % more CPU (326 s against 272 s for that deck).
 #. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. The decks keep reltol 1e-4.
 
+#. The ``noise`` bench needs evaluate as a DC operating point. A 1 PΩ resistor from OUTP to VG in place of the open reset switch let the pA of gmin on VG hold OUTP 1.2 V above VG, with the OTA at its rail, and any smaller resistor (1 GΩ down to 1 Ω) or an inductor left Newton without a solution. The bench now pins VG, OUTP and OUTN to the precharge level and VCTRL to VBN, each through 1 PH, and holds VREFF at VREFC through 1 TΩ.
+#. The bit drivers' dynamic nodes (PULL of a trial bit sits between two off PMOS) stopped that operating point at ss_cold, and 1 TΩ to each such node did not help. The bench drives the plates from VREF and VSS through 1 kΩ instead, whose noise stands in for the drivers'. At tt the drivers gave 7 % of the reset term's power and the resistors give 8 %.
+
 Conversions on transistors
 --------------------------
 
 The seven-point ``convert`` deck, run directly in ngspice at tt with the trapezoidal rule (not the benches' gear, see the design failures), converted every point to the nearest code. These are the first conversion after RST_N (463.95 units to 464), 464.05 to 464, 811.95 and 812.05 to 812, 0.95 to 1, 937.95 to 938 and 950 to full scale (939). The worst error is 0.05 LSB, and DONE rose every 11 periods. The fine unit read by the charge meter was 10.056 fF.
 
 At every strobe of that run the residue and the common mode were read. Once the outputs leave the rails in the fine steps, the output common mode sits 18 to 34 mV under VREFF. Because only OUTP is fed back this is a threshold shift of up to about 0.6 LSB, larger than the 6.3 mV that ``stability`` shows after one refresh, and it is the main error left. In a four-point ``convert`` run at ff_hot with the trapezoidal rule the first conversion after RST_N gave 811 for 811.95 units, an error of −0.95 LSB, which points to the same shift. Taking the common mode out of the decision, as the plan allows, is the next step.
+
+Code noise
+----------
+
+ngspice has no periodic noise analysis, so the ``noise`` bench estimates the code noise from ``.noise`` on the schematic. It holds the front end in evaluate at trial code 460, with a 4.6 pF bench sensor and 10 pF on each of its terminals. Each term is referred to the decision as charge on VG over VREF·Cu, where the fine unit Cu is read from an AC probe copy of the fine array in the same run. Three terms add in power:
+
+- the noise of OUTP − OUTN in evaluate from 1 Hz to 1 GHz, over the charge gain to OUTP − OUTN;
+- the noise of VG with the reset switch closed, which is frozen on the whole VG capacitance as the switch opens;
+- kT/C of the whole VG capacitance, for the opening itself, because the closed loop holds back the switch's own noise (0.1 % of VG's power at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VG capacitance
+     - Evaluate
+     - Reset
+     - kT/C
+     - Code noise
+   * - tt
+     - 24.7 pF
+     - 0.037 LSB
+     - 0.076 LSB
+     - 0.032 LSB
+     - 0.090 LSB
+   * - ss_cold
+     - 25.7 pF
+     - 0.031 LSB
+     - 0.063 LSB
+     - 0.026 LSB
+     - 0.075 LSB
+   * - ff_hot
+     - 23.7 pF
+     - 0.044 LSB
+     - 0.089 LSB
+     - 0.038 LSB
+     - 0.107 LSB
+
+Half of the evaluate term's power and an eighth of the reset term's lie below 30 kHz, mostly flicker noise of the input pair and the sinks. The reset at every bit cancels that part in the converter, so the figure errs high. The comparator's own noise, about 50 µV at its input against 122 mV for one LSB at the decision, is left out.
+
+A hand estimate at tt agrees. The input pair (0.374 mS), the sinks (0.158 mS) and the sources (0.035 mS) give 9.5 nV/√Hz at the input, and with the noise gain of 299 to OUTP − OUTN and the closed-loop bandwidth of 447 kHz that is 2.37 mV of channel noise at the decision, which the channel noise that ngspice reports matches. kT/C of 24.7 pF is 0.032 LSB. In precharge the OTA follows with about 2.4 MHz of bandwidth and leaves 18 µV of its channel noise on VG against the 30.8 µV simulated, where the bias cell adds a further 28 % of the power.
 
 CPU time of a conversion
 ------------------------
@@ -128,6 +172,9 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
    * - ``margin``
      - 30 mismatch samples at tt, 15 of them stopped
      - 18.7 min in all
+   * - ``noise``
+     - tt, signoff overhead included
+     - 5 s
    * - ``pressure``
      - tt, one conversion after a 30 µs run-up
      - 239 s
