@@ -26,6 +26,14 @@ rrsb rsb_source rsb 1k
 rpre pre_source preset 1k
 rpreb preb_source presetb 1k
 
+* wire loads of the phase nets, which without them stop the run at ff_hot
+ctrk trk 0 20f
+ctrkb trkb 0 20f
+crs rs 0 20f
+crsb rsb 0 20f
+cpre preset 0 20f
+cpreb presetb 0 20f
+
 * bias, reference filter and a comparator-like load on ICMP
 xbias avdd 0 iota icmp bias_cgm
 xfilter vref vreff vrefc trk trkb preset 0 vref_filter

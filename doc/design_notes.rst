@@ -24,7 +24,7 @@ Changes from the original design
      - ``dnl`` and ``range`` on the schematic; the drawn array is still to come.
    * - Fully differential folded-cascode OTA in place of the single-ended Miller op-amp
      - The comparator sees OUTP against OUTN, and the switched-capacitor CMFB holds their mean at VREFF, so VREF drops out of the decision.
-     - ``stability`` takes its AC operating point from the settled transient (within 0.2 mV) and prints 79.8 to 81.4 dB of DC gain and phase margins of 83.7° and more over the three corners.
+     - ``stability`` takes its AC operating point from the settled transient (within 0.2 mV) and prints 79.8 to 81.4 dB of DC gain and phase margins of 83.2° and more over the three corners.
    * - SAR logic on chip
      - The macro delivers its code itself, with START, DONE and the coarse thermometer decoder.
      - ``tests/test_sar_logic.py`` runs the RTL in Icarus against an ideal comparator at both sides of every coarse boundary.
@@ -65,14 +65,14 @@ Each failure is kept with its cause and its fix.
 Conversions on transistors
 --------------------------
 
-The seven-point ``convert`` deck, run directly in ngspice at tt with the trapezoidal rule (not the benches' gear, see the design failures), converted every point to the nearest code. These are the first conversion after RST_N (463.95 units to 464), 464.05 to 464, 811.95 and 812.05 to 812, 0.95 to 1, 937.95 to 938 and 950 to full scale (939). The worst error is 0.05 LSB, and DONE rose every 11 periods. The fine unit read by the charge meter was 10.056 fF.
+In ``signoff run signoff/hescap.toml`` (schematic, gear, reltol 1e-4, trtol 0.5) every whole-circuit conversion at tt and ff_hot ran to the end. ``convert`` converted 811.95 units (the first conversion after RST_N) and 812.05 units to 812 at tt and ff_hot, an error of 0.05 LSB. ``stray`` and ``vref`` converted 812.45 units to 812 under both of their conditions at all three corners, a shift of 0 LSB, and ``convert_200k`` gave 0.05 LSB at every corner. The ``convert`` run at ss_cold stopped with "timestep too small" at 155 µs, in its second conversion, and ``code_error`` lists it. ``power`` gave 0.256 mW at tt, and ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
 
-At every strobe of that run the residue and the common mode were read. Once the outputs leave the rails in the fine steps, the output common mode sits 18 to 34 mV under VREFF. Because only OUTP is fed back this is a threshold shift of up to about 0.6 LSB, larger than the 6.3 mV that ``stability`` shows after one refresh, and it is the main error left. In a four-point ``convert`` run at ff_hot with the trapezoidal rule the first conversion after RST_N gave 811 for 811.95 units, an error of −0.95 LSB, which points to the same shift. Taking the common mode out of the decision, as the plan allows, is the next step.
+``margin`` ran all 30 mismatch samples at tt. The residue margin is −7.6 mV at 3σ (mean about 19 mV), and one sample decides wrong. With the common mode now held within 2.4 mV, what remains is the comparator's offset and the injection of the switches, which vary from sample to sample by more than the half-LSB residue of 25 mV at VREF 0.9 V allows. Taking them out of the decision by storing the offset at the end of precharge, as the plan allows, is the next step, and it needs its own review.
 
 Code noise
 ----------
 
-ngspice has no periodic noise analysis, so the ``noise`` bench estimates the code noise from ``.noise`` on the schematic. It holds the front end in evaluate at trial code 460, with a 4.6 pF bench sensor and 10 pF on each of its terminals. Each term is referred to the decision as charge on VG over VREF·Cu, where the fine unit Cu is read from an AC probe copy of the fine array in the same run. Three terms add in power:
+ngspice has no periodic noise analysis, so the ``noise`` bench estimates the code noise from ``.noise`` on the schematic (figures below from ``signoff sim signoff/hescap.toml noise`` at each corner). It holds the front end in evaluate at trial code 460, with a 4.6 pF bench sensor and 10 pF on each of its terminals. Each term is referred to the decision as charge on VG over VREF·Cu, where the fine unit Cu is read from an AC probe copy of the fine array in the same run. Three terms add in power:
 
 - the noise of OUTP − OUTN in evaluate from 1 Hz to 1 GHz, over the charge gain to OUTP − OUTN;
 - the noise of VG with the reset switch closed, which is frozen on the whole VG capacitance as the switch opens;
@@ -90,7 +90,7 @@ ngspice has no periodic noise analysis, so the ``noise`` bench estimates the cod
    * - tt
      - 24.7 pF
      - 0.037 LSB
-     - 0.076 LSB
+     - 0.075 LSB
      - 0.032 LSB
      - 0.090 LSB
    * - ss_cold
@@ -102,9 +102,9 @@ ngspice has no periodic noise analysis, so the ``noise`` bench estimates the cod
    * - ff_hot
      - 23.7 pF
      - 0.044 LSB
-     - 0.089 LSB
+     - 0.087 LSB
      - 0.038 LSB
-     - 0.107 LSB
+     - 0.105 LSB
 
 Half of the evaluate term's power and an eighth of the reset term's lie below 30 kHz, mostly flicker noise of the input pair and the sinks. The reset at every bit cancels that part in the converter, so the figure errs high. The comparator's own noise, about 50 µV at its input against 122 mV for one LSB at the decision, is left out.
 
@@ -113,7 +113,7 @@ A hand estimate at tt agrees. The input pair (0.374 mS), the sinks (0.158 mS) an
 CPU time of a conversion
 ------------------------
 
-A conversion must cost at most 2 minutes of CPU at tt. It costs about 4 minutes: a seven-point ``convert`` deck run directly in ngspice with the trapezoidal rule took 1,705 s of analysis for 95,377 time points over the 30 µs run-up and seven conversions, on a loaded machine, and ``signoff sim signoff/hescap.toml pressure --corner tt`` took 239 s of CPU for the run-up and one conversion. The attempts, each measured at tt:
+A conversion must cost at most 2 minutes of CPU at tt. It costs about 5.5 minutes. In ``signoff run signoff/hescap.toml``, with eight runs at a time on this machine, the tt runs of ``convert``, ``stray`` and ``vref`` took 674 to 688 s of analysis for two conversions after a 10 µs run-up, and ``power`` took 336 s for one. On an idle machine the same deck runs about 15 % faster (the first 30 µs of the ``vref`` deck at tt took 76.6 s idle against 88.7 s loaded). Nine tenths of the time goes into evaluating the MOS models: for those 30 µs ngspice spent 60.7 s loading the matrix, 7.3 s factoring and 3.2 s solving it, over 9,405 time points (a quarter of them rejected) and 31,661 iterations. Its 4,016 equations are mostly the internal nodes of about 450 MOS. Most time points fall in the first 200 ns after each CLK edge, where the phase generator, the plate drivers and the comparator switch. The attempts, each measured at tt:
 
 .. list-table::
    :header-rows: 1
@@ -123,13 +123,19 @@ A conversion must cost at most 2 minutes of CPU at tt. It costs about 4 minutes:
    * - Lean plate drivers with the level shift merged in (815 to 425 MOS in the converter)
      - about 12.7 ms a time point against 29 ms, with the time points a period nearly unchanged (front end, fixed code, 847 and 871 points a period against 899 and 941)
    * - reltol 1e-3
-     - residue 6.7 mV off at the first strobe, and stops (see the design failures)
+     - residue 6.7 mV off at the first strobe, and stops (see the design failures). With trtol 0.3 it ran a conversion in 189 s against 373 s, but the residues differ from the reltol 1e-4 run by up to 7.6 mV.
    * - trtol 7 in place of the 1 set for XSPICE devices
      - the transient stopped at reset release
    * - Trapezoidal integration
      - runs seven conversions at about the same cost, but its residues differ from gear's by up to 10.8 mV, so it is not used
+   * - KLU in place of the default solver
+     - 117 s against 89 s for the first 30 µs of ``vref`` at tt, because it needs 60 % more iterations
+   * - No buffer cells between the SAR's output bridges and the plate drivers, and RST_N released after the CLK fall before the first conversion
+     - 56 MOS fewer (an eighth of the load time), and about 1,000 time points fewer a run
 
-Because a conversion stays above 2 minutes, CI is kept within its 160 minutes of CPU by the number of points: ``convert`` converts four points (n ± 0.05 units at the boundary from coarse code 6 to 7, the top of the span and a point past it), ``stray`` and ``vref`` one point at n + 0.45 units under each of their two conditions, and ``convert_200k`` one point. The second coarse boundary, the bottom of the span and the points at n − 0.45 units are left out.
+At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering.
+
+Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts two points (n ± 0.05 units at the boundary from coarse code 6 to 7, the first one right after RST_N), ``stray`` and ``vref`` one point at n + 0.45 units under each of their two conditions, and ``convert_200k`` one point. The second coarse boundary, both ends of the span, the point past the span and the points at n − 0.45 units are left out. Even so CI stays above its budget (see below).
 
 CPU time of the benches
 -----------------------
@@ -170,16 +176,19 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - tt, ss_cold, ff_hot
      - about 1.8 s each
    * - ``margin``
-     - 30 mismatch samples at tt, 15 of them stopped
-     - 18.7 min in all
+     - 30 mismatch samples at tt, in ``signoff run`` (wall time of each run, eight at a time)
+     - 65 to 98 s each, about 42 min in all
    * - ``noise``
      - tt, signoff overhead included
      - 5 s
+   * - ``range``
+     - 30 mismatch samples at each corner, in ``signoff run`` (wall time of each run, eight at a time)
+     - 46 to 58 s at tt and ff_hot, 71 to 110 s at ss_cold, about 97 min in all
    * - ``pressure``
-     - tt, one conversion after a 30 µs run-up
-     - 239 s
-   * - ``convert``, seven points
-     - tt, run directly in ngspice (trapezoidal rule)
-     - 1,705 s of analysis
+     - tt, one conversion after a 10 µs run-up, eight runs at a time
+     - 303 s
+   * - ``convert``, ``stray``, ``vref``
+     - two conversions each at tt, ss_cold, ff_hot, in ``signoff run``
+     - 674 to 697 s of analysis at tt and ff_hot, 1,853 to 1,856 s at ss_cold
 
-In CI (``bash .ci/run`` on a clean clone, eight cores) the whole run took 28.8 minutes and 168.8 minutes of CPU, above the 160 allowed. ngspice's analysis time of the whole-circuit benches, added over the corners that ran, was 1,035 s for ``convert`` (two of its three runs stopped early), 2,189 s for ``stray``, 1,495 s for ``vref``, 925 s for ``convert_200k`` and 281 s for ``power``. The ss_cold runs of ``stray`` (1,290 s) and ``vref`` (1,270 s) are the largest, and ``signoff/pending`` lists the overrun.
+``time signoff run signoff/hescap.toml`` on this machine (eight cores, the build and tests not included) took 51.7 minutes and 311 minutes of user CPU, against 160 for all of CI. Added over its runs, ngspice's analysis time was 3,225 s for ``stray``, 3,224 s for ``vref``, 2,574 s for ``convert`` (its ss_cold run stopped early), 1,576 s for ``convert_200k`` and 336 s for ``power``. ``range`` and ``margin`` took about 97 and 42 minutes of run time. The two largest items are therefore the ``range`` bench and the ss_cold ordering of the solver, and ``signoff/pending`` lists the overrun.

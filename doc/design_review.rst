@@ -108,18 +108,18 @@ The first cut was simulated whole at the typical corner, and its blocks one at a
    * - 14
      - No conversion finished. The transient stopped with "timestep too small" 1.5 ns into a CLK fall, because the comparator's internal nets had no wire load, and nodes of a strobe that passed went 0.9 V outside the rails.
      - fatal
-     - An estimated wire load on every internal net of every leaf cell. That moved the first stop, but the whole-circuit transients still stop with "timestep too small" under gear (open, see the design notes).
-     - ``comparator`` prints the worst excursion outside the rails; ``convert`` and the other whole-circuit benches, listed in ``signoff/pending`` while they stop
+     - An estimated wire load on every internal net of every leaf cell. The stops that remained were NaN from the MOS model at a Newton iterate far off, once a trial step took in a whole switching cascade. The bench clock and reset take 100 ps edges, the bench supplies ramp in 200 ns and trtol is 0.5 (see the design notes).
+     - ``comparator`` prints the worst excursion outside the rails; ``convert``, ``stray``, ``vref``, ``power``, ``convert_200k`` and ``margin`` run to the end
    * - 15
      - One conversion cost about 11.5 minutes of CPU, most of it in the switching after each CLK edge, and 516 of the 815 MOS were plate drivers and level shifters.
      - serious
-     - Lean plate drivers with the level shift merged in (815 to 425 MOS). A conversion still costs about 4 minutes, and no simulator setting passed the 1 mV residue comparison, so CI is kept within budget by fewer points.
+     - Lean plate drivers with the level shift merged in (815 to 425 MOS), and no buffer cells between the SAR's output bridges and the drivers. A conversion still costs about 5 minutes, and no setting that saves time passed the 1 mV residue comparison, so CI is kept within budget by fewer points.
      - CPU tables in the design notes
    * - 16
      - Only OUTP is fed back, so the output common-mode error is a threshold shift at OUTP. It settled 41 mV (ss_cold) and 69 mV (ff_hot) off, against about 58 mV for one LSB.
      - fatal
-     - The CMFB refresh bias is taken from a replica of the whole half circuit, cascodes included. The error is still 6.3 to 9.5 mV after one refresh and 18 to 34 mV at the fine strobes of a conversion (open).
-     - ``stability`` prints cm_error_mv at every corner, ``margin``, ``convert``
+     - The CMFB refresh bias is taken from a replica of the whole half circuit, cascodes included, and the CMFB switches run on three ordered non-overlapping phases made inside the OTA, so that their charge no longer builds up on VCTRL. The common mode is within 0.73 mV of VREFF in precharge and 2.4 mV in evaluate at every corner.
+     - ``stability`` and ``cmfb`` print the common-mode error at every corner, ``margin``, ``convert``
    * - 17
      - The comparator was benched at +-0.5 mV only, while it sees rail-to-rail inputs at every coarse step.
      - serious

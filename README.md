@@ -30,17 +30,19 @@ Each figure below comes from a run of `signoff` on the schematic (no layout has 
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| dnl_midscale | ±0.5 LSB at 3σ | −0.123 to +0.121 LSB | `signoff sim signoff/hescap.toml dnl`, 30 samples at tt |
-| fine_overlap | at least 1.10 | 1.1019 worst of 90 values | `signoff sim signoff/hescap.toml range`, 30 samples at tt, ss_cold and ff_hot |
-| pm_differential | at least 55° | 83.7° worst (ff_hot) | `signoff sim signoff/hescap.toml stability` at tt, ss_cold and ff_hot |
-| pm_common_mode | at least 55° | 89.1° worst (ff_hot) | the same runs |
-| bias_startup | at most 20 µs | within 10 % before the supply ramp ends | `signoff sim signoff/hescap.toml startup` at tt, ss_cold and ff_hot |
-| power | at most 0.55 mW | 0.256 mW | `signoff sim signoff/hescap.toml power --corner tt` |
-| stray_shift | at most 1 LSB | 0 LSB at ss_cold and ff_hot, and the transient stops at tt | `bash .ci/run` |
-| vref_shift | at most 1 LSB | 0 LSB at ss_cold, and the transient stops at tt and ff_hot | `bash .ci/run` |
-| conversion_typical, code_error | 1 LSB | not met: the whole-circuit transient stops with "timestep too small" (see `signoff/pending`) | `bash .ci/run` |
-| residue_margin | 0 mV at 3σ | 20.3 mV without mismatch, half of the 30 samples stop | `signoff sim signoff/hescap.toml margin --corner tt` |
-| code_noise (stretch) | at most 0.2 LSB rms | 0.107 LSB worst (ff_hot), an estimate from .noise | `signoff sim signoff/hescap.toml noise` at tt, ss_cold and ff_hot |
+| conversion_typical | 1 LSB at tt | 0.05 LSB (811.95 and 812.05 units both give 812, the first after RST_N) | `signoff run signoff/hescap.toml` |
+| code_error | 1 LSB | 0.05 LSB at tt and ff_hot; the ss_cold run stops in its second conversion, and the array is not extracted | the same run |
+| stray_shift | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot | the same run |
+| vref_shift | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot | the same run |
+| power | at most 0.55 mW | 0.256 mW | the same run |
+| conversion_200k (stretch) | 1 LSB | 0.05 LSB at tt, ss_cold and ff_hot | the same run |
+| dnl_midscale | ±0.5 LSB at 3σ | −0.123 to +0.121 LSB | the same run, 30 samples at tt |
+| fine_overlap | at least 1.10 | 1.1019 worst of 90 values | the same run, 30 samples at tt, ss_cold and ff_hot |
+| pm_differential | at least 55° | 83.2° worst (ff_hot) | `signoff sim signoff/hescap.toml stability` at tt, ss_cold and ff_hot |
+| pm_common_mode | at least 55° | 94.3° worst (ff_hot) | the same runs |
+| bias_startup | at most 20 µs | within 10 % before the supply ramp ends | `signoff run signoff/hescap.toml` |
+| residue_margin | 0 mV at 3σ | not met: −7.6 mV at 3σ of 30 samples at tt, one of which decides wrong | the same run |
+| code_noise (stretch) | at most 0.2 LSB rms | 0.105 LSB worst (ff_hot), an estimate from .noise | `signoff sim signoff/hescap.toml noise` at tt, ss_cold and ff_hot |
 
 The whole-circuit benches (convert, stray, vref, power, convert_200k, pressure) run the transistors with the SAR logic co-simulated through d_cosim, as one transient of back-to-back conversions with START held high. The first conversion follows the release of RST_N and counts. The fine unit is read inside the same transient by a charge meter on a probe copy of the fine array, and the bench capacitance is set in those units.
 
