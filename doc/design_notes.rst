@@ -68,7 +68,7 @@ Conversions on transistors
 
 In ``signoff run signoff/hescap.toml`` (schematic, gear, reltol 1e-4, trtol 0.5) every whole-circuit conversion at tt and ff_hot ran to the end. ``convert`` converted 811.95 units (the first conversion after RST_N) and 812.05 units to 812 at tt and ff_hot, an error of 0.05 LSB. ``stray`` and ``vref`` converted 812.45 units to 812 under both of their conditions at all three corners, a shift of 0 LSB, and ``convert_200k`` gave 0.05 LSB at every corner. The ``convert`` run at ss_cold stopped with "timestep too small" at 155 µs, in its second conversion, and ``code_error`` lists it. ``power`` gave 0.256 mW at tt, and ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
 
-``margin`` ran all 30 mismatch samples at tt. The residue margin is −7.6 mV at 3σ (mean about 19 mV), and one sample decides wrong. With the common mode now held within 2.4 mV, what remains is the comparator's offset and the injection of the switches, which vary from sample to sample by more than the half-LSB residue of 25 mV at VREF 0.9 V allows. Taking them out of the decision by storing the offset at the end of precharge, as the plan allows, is the next step, and it needs its own review.
+``margin`` ran all 30 mismatch samples at tt. The residue margin is −7.6 mV at 3σ (mean about 19 mV), and one sample decides wrong. In every sample the two residues add up to the same 46 to 55 mV, the step of fine bit 0, but their split varies with a σ of about 13 mV, and most of that split is the bench's own. The sensor is 464 units of the probe copy in the unit meter, which draws its own mismatch, while the trials are four coarse segments and fine bit 0 of the converter's array. The capacitances of both arrays were read with ngspice's ``show`` from reruns of four of the CI run's samples (the same seeds), and the sensor's placement against the converter's own threshold, CREF(464) + ½ C(bit 0) − C(half unit), was computed from them. It accounts for +27.3 of the +27.9 mV split in sample 7 and +19.5 of +20.0 mV in sample 4, and for −19.2 of −33.6 mV in sample 20, the sample that decides wrong. What is left, −14.4 mV in sample 20, −8.0 mV in sample 6 and under 0.6 mV in samples 7 and 4, is the offset, common-mode error and injection that the row is about. The array's mismatch is judged by ``dnl`` and ``range``, not by this row, so the bench must place the sensor against the converter's own array before its figure stands. The probe copy cannot do it, and ngspice's ``@`` syntax cannot read the array's unit capacitors, whose instance names carry bus indices. The margin of the present bench is still the listed figure.
 
 Code noise
 ----------
