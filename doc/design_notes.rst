@@ -183,8 +183,8 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - tt, signoff overhead included
      - 5 s
    * - ``range``
-     - 30 mismatch samples at each corner, in ``signoff run`` (wall time of each run, eight at a time)
-     - 46 to 58 s at tt and ff_hot, 71 to 110 s at ss_cold, about 97 min in all
+     - 30 mismatch samples at ff_hot, ``signoff sim``
+     - 5.9 min in all, 11.7 s a run (with one trial bit a window, 46 to 58 s a run at tt and ff_hot and 71 to 110 s at ss_cold in ``signoff run``)
    * - ``pressure``
      - tt, one conversion after a 10 µs run-up, eight runs at a time
      - 303 s
