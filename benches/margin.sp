@@ -3,9 +3,10 @@ Hescap residue margin at half an LSB through the real phase sequence
 
 .param clock_hz=100k reset_release=6u t_switch=1 vref_first=0.9 vref_second=0.9
 
-* 464 units of sensor and 20 pF of stray on each terminal
-vunits units 0 464
-xsensor vg exc units unit_ff bench_capacitor
+* sensor in fF, placed before the transient, and 20 pF of stray on each terminal
+vsensor sensor_ff 0 4640
+vfemto femto 0 1
+xsensor vg exc sensor_ff femto bench_capacitor
 cstray_exc exc 0 20p
 cstray_vg vg 0 20p
 
@@ -37,6 +38,57 @@ ckeep keep 0 20f
 
 .control
 set num_threads=1
+
+* Place the sensor on the converter's own threshold between codes 464 and 465, so that the split of
+* the two residues is the offset and injection alone. The array's mismatch is left to dnl and range.
+* An operating point at zero supply sets up the instances, whose capacitances are read after it.
+op
+
+* sum coarse segments S0 to S3 and their coupling
+* The units' instance names carry bus indices, which the @ syntax cannot read, so show writes each
+* unit to a file that is read back.
+echo coarse units of segments S0 to S3 > array_units.txt
+foreach segment 0 1 2 3
+  let unit = 0
+  while unit < 116
+    show c.xfront.xpca.xcoarse.xc{$segment}[$&unit].c1 : capacitance >> array_units.txt
+    let unit = unit + 1
+  end
+end
+let cref_ff = 0
+let units_read = 0
+fopen array_file array_units.txt
+let length = 0
+while length >= 0
+  fread line $array_file length
+  let length = $length
+  strstr position "$line" capacitance
+  if $position = 0
+    strslice value "$line" 11 40
+    let cref_ff = cref_ff + $value*1e15
+    let units_read = units_read + 1
+  end
+end
+fclose $array_file
+let cref_ff = cref_ff + @c.xfront.xpca.xcoarse.xcc0.c1[capacitance]*1e15
+let cref_ff = cref_ff + @c.xfront.xpca.xcoarse.xcc1.c1[capacitance]*1e15
+let cref_ff = cref_ff + @c.xfront.xpca.xcoarse.xcc2.c1[capacitance]*1e15
+let cref_ff = cref_ff + @c.xfront.xpca.xcoarse.xcc3.c1[capacitance]*1e15
+
+* stop on a unit that show did not find
+if units_read ne 464
+  echo Error: read $&units_read of the 464 units of segments S0 to S3
+  quit 1
+end
+
+* fine bit 0 and the half unit, two units in series
+let bit0_ff = (@c.xfront.xpca.xfine.xc0.c1[capacitance] + @c.xfront.xpca.xfine.xcc0.c1[capacitance])*1e15
+let half_upper = @c.xfront.xhalf1.c1[capacitance]
+let half_lower = @c.xfront.xhalf2.c1[capacitance]
+let half_ff = half_upper*half_lower/(half_upper + half_lower)*1e15
+let csens_ff = cref_ff + bit0_ff/2 - half_ff
+print cref_ff bit0_ff half_ff csens_ff
+alter vsensor = csens_ff
 
 tran 200n 25.05u
 

@@ -68,7 +68,9 @@ Conversions on transistors
 
 In ``signoff run signoff/hescap.toml`` (schematic, gear, reltol 1e-4, trtol 0.5) every whole-circuit conversion at tt and ff_hot ran to the end. ``convert`` converted 811.95 units (the first conversion after RST_N) and 812.05 units to 812 at tt and ff_hot, an error of 0.05 LSB. ``stray`` and ``vref`` converted 812.45 units to 812 under both of their conditions at all three corners, a shift of 0 LSB, and ``convert_200k`` gave 0.05 LSB at every corner. The ``convert`` run at ss_cold stopped with "timestep too small" at 155 µs, in its second conversion, and ``code_error`` lists it. ``power`` gave 0.256 mW at tt, and ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
 
-``margin`` ran all 30 mismatch samples at tt. The residue margin is −7.6 mV at 3σ (mean about 19 mV), and one sample decides wrong. In every sample the two residues add up to the same 46 to 55 mV, the step of fine bit 0, but their split varies with a σ of about 13 mV, and most of that split is the bench's own. The sensor is 464 units of the probe copy in the unit meter, which draws its own mismatch, while the trials are four coarse segments and fine bit 0 of the converter's array. The capacitances of both arrays were read with ngspice's ``show`` from reruns of four of the CI run's samples (the same seeds), and the sensor's placement against the converter's own threshold, CREF(464) + ½ C(bit 0) − C(half unit), was computed from them. It accounts for +27.3 of the +27.9 mV split in sample 7 and +19.5 of +20.0 mV in sample 4, and for −19.2 of −33.6 mV in sample 20, the sample that decides wrong. What is left, −14.4 mV in sample 20, −8.0 mV in sample 6 and under 0.6 mV in samples 7 and 4, is the offset, common-mode error and injection that the row is about. The array's mismatch is judged by ``dnl`` and ``range``, not by this row, so the bench must place the sensor against the converter's own array before its figure stands. The probe copy cannot do it, and ngspice's ``@`` syntax cannot read the array's unit capacitors, whose instance names carry bus indices. The margin of the present bench is still the listed figure.
+``margin`` places its sensor on the converter's own threshold between codes 464 and 465 before the trials, so that the split of the two residues holds only the offset, common-mode error and injection that the row is about. The array's mismatch is judged by ``dnl`` and ``range``. An operating point at zero supply sets up the instances, and the bench then reads, in the same run and so in the same mismatch sample, CREF(464) as the 464 units of coarse segments S0 to S3 with their coupling capacitors to VG, C(bit 0) as fine bit 0 with its coupling, and the half unit as the series value of its two units. The sensor is set to CREF(464) + ½ C(bit 0) − C(half unit) and printed as ``csens_ff``. ngspice's ``@`` syntax cannot read the coarse units, whose instance names carry bus indices, so the bench writes them with ``show`` to a file in its run folder and reads them back with ``fopen`` and ``fread``. It stops with an error if it finds fewer than 464. The switch that clears the middle node of the half unit is not counted, so its effect on the half unit stays in the figure. Once the fine array is extracted, the bench must read bit 0 and its wiring from the extracted netlist.
+
+``signoff sim signoff/hescap.toml margin --corner tt --out build/signoff/margin30`` ran the 30 samples, and every decision was right. The residue margin is 8.8 mV at 3σ, with a mean of 21.6 mV and a σ of 4.3 mV. The worst sample (sample 20) gives 12.0 mV. The split of the two residues has a mean of −4.3 mV and a σ of 3.5 mV, against a σ of about 13 mV when the sensor was 464 units of the probe copy in the unit meter (−7.6 mV at 3σ, with one wrong decision). Without mismatch (``--samples 0``) the margin is 24.7 mV. In samples 7, 4, 20 and 6 the sensor now sits −5.04, −3.68, +4.16 and −1.67 fF from the former 464 probe units, which is the placement error that ``show`` had found in reruns of the CI run's samples (+0.50, +0.37, −0.42 and +0.17 of bit 0, with the same seeds). Their splits are now +0.9, +0.3, −11.2 and −8.8 mV, against the +0.6, +0.5, −14.4 and −8.0 mV that were left after that error was taken out of the earlier figures. The 30 runs took 62 to 82 s each, four at a time, and 37 minutes of CPU in all.
 
 Code noise
 ----------
