@@ -24,7 +24,7 @@ edelta delta 0 count vg_level 1
 * trial bit then rises in turn, 0.3 us apart from 0.8 us, and its plate falls from VREF to VSS and
 * stays there. DVDD logic behind 1 kohm with 100 ps edges, as from the SAR's output bridges.
 * One driver switches at each edge, where one trial bit a window through both EXC edges of every
-* window cost three times the time points; the two ways give the same charges (design notes).
+* window cost four times the time points. The design notes compare the charges of the two ways.
 vev ev_source 0 pwl(0 0 0.3u 0 0.3001u {dvdd})
 rev ev_source ev 1k
 vf0 f0_source 0 pwl(0 0 0.8u 0 0.8001u {dvdd})
