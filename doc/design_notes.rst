@@ -136,7 +136,7 @@ A conversion must cost at most 2 minutes of CPU at tt. It costs about 5.5 minute
    * - No buffer cells between the SAR's output bridges and the plate drivers, and RST_N released after the CLK fall before the first conversion
      - 56 MOS fewer (an eighth of the load time), and about 1,000 time points fewer a run
 
-At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor.
+At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. The residues differ by the same amounts 2 ns, 20 ns and 200 ns before each strobe as at the strobe itself (2.80 against 2.83 mV at the first strobe, 5.50 against 5.20 mV at the sixth, in reruns of ``power`` at tt with the residues saved), so the difference lies in the settled residue and not in the timing of the strobe. The same holds for trtol 1 against 0.5 (1.53 and 1.58 mV at the first strobe, 1.73 and 1.84 mV at the sixth). A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor.
 
 Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts two points (n ± 0.05 units at the boundary from coarse code 6 to 7, the first one right after RST_N), ``stray`` and ``vref`` one point at n + 0.45 units under each of their two conditions, and ``convert_200k`` one point. The second coarse boundary, both ends of the span, the point past the span and the points at n − 0.45 units are left out. Even so CI stays above its budget (see below).
 
