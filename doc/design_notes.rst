@@ -56,7 +56,7 @@ Each failure is kept with its cause and its fix.
 #. The ``range`` bench took the drift of the charge count 50 ns after the evaluate edge. With the EXC driver in the bench (it now hands the plate drivers their phases), VREF was still recovering there and every bit gained about 0.6 fC, fine bit 0 by 6.4 %. The drift is now taken at 0.35 µs, and the bit charges agree with the first method within 0.04 %, fine bit 0 within 0.2 %.
 #. Every whole-circuit transient stopped with "timestep too small", either 1 to 1.5 ns into a CLK fall or at an internal edge, with trouble at node VREF. Loads on the comparator's nets, d_cosim's delay and irreversible flag, trtol 7, KLU, rshunt, gmin, chgtol, abstol, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed bench capacitors, a fixed fine unit and removing the SAR did not cure it, and neither did itl4 of 3, 5, 30 or 100. With ``set ngdebug`` ngspice reports "non-convergence, node vref is nan" at every retry, VREF being the first node that no source fixes. Trapping the first invalid floating-point operation in ngspice (gdb with FE_INVALID enabled) showed its cause. The trial step had grown to 2 ns on the slow 5 ns CLK edge before the phase generator switched, and the whole cascade behind it (phase generator, EXC driver, the fourteen plate drivers) fell into one step. The kit's MOS models, loaded through OSDI, limit no Newton step, so in that step the iterate of the small internal nets of the plate drivers ran to 5·10⁵ V, VREF to 138 V, and PSP103 took the logarithm of −14.1 in the hv PMOS MB5 of the OTA. The solution became NaN, and since ngspice retries a cut step from the last iterate the NaN never left. The same happened with the iterate of the OTA's replica bias nodes during the 10 µs supply ramp (a 33 ns trial step at AVDD 1.5 V) and at the timer-driven EXC edge in ``margin`` (a 7.8 ns trial step). Three changes cure it. The bench clock and reset take 100 ps edges, as from a standard-cell buffer, and the trial code of ``margin`` does the same. The whole-circuit and ``margin`` benches ramp their supplies in 200 ns with RST_N low, in place of 10 µs, since start-up over a slow ramp is the ``startup`` bench's. An operating point at full supply served as well until the CMFB's own phase generator came in, and then it no longer converged at tt. trtol is 0.5 in place of the 1 that ngspice sets when XSPICE devices are present, so that the step is already small when an internal timer sets off a cascade. With the fast edges alone 4 of 18 ``margin`` runs (six mismatch samples at each corner) still stopped, two in the supply ramp and two at an internal edge. trtol 0.5 or 0.3 made all four run. With trtol 0.5 a further sample (sample 1 at tt) still stopped in the 10 µs supply ramp, and a start without the slow ramp made it run.
 
-   trtol 0.5 was measured against trtol 1 on the ``power`` deck at tt (reltol 1e-4, gear, one conversion after the run-up, twelve strobes). The residue OUTP − OUTN at the strobes differs by up to 5.4 mV where the residue is 0.47 V and by 0.04 to 1.65 mV at the fine strobes, so it misses the 1 mV agreement that a change of simulator setting must show. Between trtol 0.5 and 0.3 the residues still differ by up to 2.5 mV, and between trtol 1 and 0.3 by up to 7.0 mV, which is the numerical error of the reltol 1e-4 run itself rather than of the new setting. trtol 0.5 is kept because it is a tightening, needed for the runs to finish, and it costs 20 % more CPU (326 s against 272 s for that deck).
+   trtol 0.5 was measured against trtol 1 on the ``power`` deck at tt (reltol 1e-4, gear, one conversion after the run-up, twelve strobes). The residue OUTP − OUTN at the strobes differs by up to 5.4 mV where the residue is 0.47 V and by 0.04 to 1.65 mV at the fine strobes, so it misses the 1 mV agreement that a change of simulator setting must show. Between trtol 0.5 and 0.3 the residues still differ by up to 2.5 mV, and between trtol 1 and 0.3 by up to 7.0 mV, which is the numerical error of the reltol 1e-4 run itself rather than of the new setting. A rerun of ``power`` at tt on the present circuit, with the residues saved, gives differences of 0.04 to 1.85 mV between trtol 1 and 0.5 over the eleven strobes, the largest at the eighth, still above the 1 mV. trtol 0.5 is kept because it is a tightening, needed for the runs to finish, and it costs 20 % more CPU (326 s against 272 s for that deck).
 #. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. The decks keep reltol 1e-4.
 
 #. The ``range`` bench cost 84 minutes of one CI run (90 runs of 46 to 110 s), although its step was not the cause: a 50 ns maximum step saved 7 s and moved fine bit 0 by 0.4 %. Of the 12,151 time points of a run, about 10,000 follow the 56 edges of EXC and the trial bits, since both EXC edges of every window switch the EXC driver and all fourteen plate drivers. The bench now raises EXC once and releases the trial bits one after another, 0.3 µs apart, so that each edge switches one driver and its plate stays at VSS. A run takes 3,073 points and 12.4 s in place of 50 s at tt. The count is also read as its difference from the VG level, because a measure keeps seven digits and the count's 1 V level cost the small bits 20 aC of resolution. With reltol 1e-5, where both methods have settled, every coarse segment and the fine full scale agree within 0.01 % between the two benches, fine_fs_ratio within 0.003 %, and the three smallest fine bits within 50 aC. The first method moves those bits by up to 75 aC by itself when only its time step goes from 5 ns to 2 ns. At reltol 1e-4 the fine full scale of the new bench is 0.012 % below the first method at tt and 0.005 % at ss_cold (no mismatch, ``signoff sim`` and direct ngspice runs of both decks).
