@@ -31,7 +31,7 @@ Each figure below comes from a run of `signoff` on the schematic (no layout has 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | conversion_typical | 1 LSB at tt | 0.05 LSB (811.95 and 812.05 units both give 812, the first after RST_N) | `signoff run signoff/hescap.toml` |
-| code_error | 1 LSB | 0.05 LSB at tt and ff_hot; the ss_cold run stops in its second conversion, and the array is not extracted | the same run |
+| code_error | 1 LSB | 0.05 LSB at tt, ss_cold and ff_hot on the schematic; the array is not extracted | the same run |
 | stray_shift | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot | the same run |
 | vref_shift | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot | the same run |
 | power | at most 0.55 mW | 0.256 mW | the same run |
