@@ -195,4 +195,6 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - two conversions each at tt, ss_cold, ff_hot, in ``signoff run``
      - 674 to 697 s of analysis at tt and ff_hot, 1,853 to 1,856 s at ss_cold
 
+A trace of the failed Newton solves of the ss_cold ``convert`` run (through a library preloaded into ngspice that wraps the OSDI eval function) found about 380 failed solves in the quiet part of evaluate, each of 100 iterations followed by a cut of the step. They fail on branch currents alone, which stay about 2 pA apart between iterations against the abstol of 1 pA, and the branches are those of the bench's behavioural capacitors (``bench_stray`` and ``bench_capacitor``) and of the VREF source. They are a likely part of the ss_cold run time that has not been taken out yet.
+
 ``time signoff run signoff/hescap.toml`` on this machine (eight cores, the build and tests not included) took 51.7 minutes and 311 minutes of user CPU, against 160 for all of CI. Added over its runs, ngspice's analysis time was 3,225 s for ``stray``, 3,224 s for ``vref``, 2,574 s for ``convert`` (its ss_cold run stopped early), 1,576 s for ``convert_200k`` and 336 s for ``power``. ``range`` and ``margin`` took about 97 and 42 minutes of run time. The two largest items are therefore the ``range`` bench and the ss_cold ordering of the solver. ``bash .ci/run`` on a clean clone then took 45.7 minutes and 282 minutes of user CPU, and ``signoff/pending`` lists the overrun.
