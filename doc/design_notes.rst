@@ -71,7 +71,7 @@ In ``signoff run signoff/hescap.toml`` (schematic, gear, reltol 1e-4, trtol 0.5)
 
 ``margin`` places its sensor on the converter's own threshold between codes 464 and 465 before the trials, so that the split of the two residues holds only the offset, common-mode error and injection that the row is about. The array's mismatch is judged by ``dnl`` and ``range``. An operating point at zero supply sets up the instances, and the bench then reads, in the same run and so in the same mismatch sample, CREF(464) as the 464 units of coarse segments S0 to S3 with their coupling capacitors to VG, C(bit 0) as fine bit 0 with its coupling, and the half unit as the series value of its two units. The sensor is set to CREF(464) + ½ C(bit 0) − C(half unit) and printed as ``csens_ff``. ngspice's ``@`` syntax cannot read the coarse units, whose instance names carry bus indices, so the bench writes them with ``show`` to a file in its run folder and reads them back with ``fopen`` and ``fread``. It stops with an error if it finds fewer than 464. The switch that clears the middle node of the half unit is not counted, so its effect on the half unit stays in the figure. Once the fine array is extracted, the bench must read bit 0 and its wiring from the extracted netlist.
 
-``signoff sim signoff/hescap.toml margin --corner tt --out build/signoff/margin30`` ran the 30 samples, and every decision was right. The residue margin is 8.8 mV at 3σ, with a mean of 21.6 mV and a σ of 4.3 mV. The worst sample (sample 20) gives 12.0 mV. The split of the two residues has a mean of −4.3 mV and a σ of 3.5 mV, against a σ of about 13 mV when the sensor was 464 units of the probe copy in the unit meter (−7.6 mV at 3σ, with one wrong decision). Without mismatch (``--samples 0``) the margin is 24.7 mV. In samples 7, 4, 20 and 6 the sensor now sits −5.04, −3.68, +4.16 and −1.67 fF from the former 464 probe units, which is the placement error that ``show`` had found in reruns of the CI run's samples (+0.50, +0.37, −0.42 and +0.17 of bit 0, with the same seeds). Their splits are now +0.9, +0.3, −11.2 and −8.8 mV, against the +0.6, +0.5, −14.4 and −8.0 mV that were left after that error was taken out of the earlier figures. The 30 runs took 62 to 82 s each, four at a time, and 37 minutes of CPU in all.
+``signoff sim signoff/hescap.toml margin --corner tt --out build/signoff/margin30`` ran the 30 samples, and every decision was right. The residue margin is 8.8 mV at 3σ, with a mean of 21.6 mV and a σ of 4.3 mV. The worst sample (sample 20) gives 12.0 mV. The split of the two residues has a mean of −4.3 mV and a σ of 3.5 mV, against a σ of about 13 mV when the sensor was 464 units of the probe copy in the unit meter (−7.6 mV at 3σ, with one wrong decision). Without mismatch (``--samples 0``) the margin is 24.7 mV. In samples 7, 4, 20 and 6 the sensor now sits −5.04, −3.68, +4.16 and −1.67 fF from the former 464 probe units, which is the placement error that ``show`` had found in reruns of the CI run's samples (+0.50, +0.37, −0.42 and +0.17 of bit 0, with the same seeds). Their splits are now +0.9, +0.3, −11.2 and −8.8 mV, against the +0.6, +0.5, −14.4 and −8.0 mV that were left after that error was taken out of the earlier figures. The 30 runs took 62 to 82 s each, four at a time, and 37 minutes of CPU in all. In the ``signoff run`` of CI, after the phase generator's RC stages were sharpened, the margin is 8.7 mV at 3σ, the worst sample gives 12.0 mV, and every decision is right.
 
 Code noise
 ----------
@@ -198,3 +198,19 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
 A trace of the failed Newton solves of the ss_cold ``convert`` run (through a library preloaded into ngspice that wraps the OSDI eval function) found about 380 failed solves in the quiet part of evaluate, each of 100 iterations followed by a cut of the step. They fail on branch currents alone, which stay about 2 pA apart between iterations against the abstol of 1 pA, and the branches are those of the bench's behavioural capacitors (``bench_stray`` and ``bench_capacitor``) and of the VREF source. They are a likely part of the ss_cold run time that has not been taken out yet.
 
 ``time signoff run signoff/hescap.toml`` on this machine (eight cores, the build and tests not included) took 51.7 minutes and 311 minutes of user CPU, against 160 for all of CI. Added over its runs, ngspice's analysis time was 3,225 s for ``stray``, 3,224 s for ``vref``, 2,574 s for ``convert`` (its ss_cold run stopped early), 1,576 s for ``convert_200k`` and 336 s for ``power``. ``range`` and ``margin`` took about 97 and 42 minutes of run time. The two largest items are therefore the ``range`` bench and the ss_cold ordering of the solver. ``bash .ci/run`` on a clean clone then took 45.7 minutes and 282 minutes of user CPU, and ``signoff/pending`` lists the overrun.
+
+``bash .ci/run`` on a clean clone of the tree with the shorter ``range`` bench, the placed ``margin`` sensor and the sharpened phase generator took 39.2 minutes on eight cores and 236.8 minutes of user CPU, against 160. Its runs took, one after another, 19.5 minutes for ``range`` (90 runs), 35.0 for ``margin``, 50.7 for ``convert`` (now run to the end at ss_cold), 51.9 for ``stray``, 49.7 for ``vref``, 23.6 for ``convert_200k`` and 5.4 for ``power``. The ss_cold runs of ``convert``, ``stray`` and ``vref`` took 1,686 to 1,759 s each against 611 to 694 s at tt and ff_hot. CI's CPU time was brought down three times, and it is still above its budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CI's CPU time
+   * - Fewer points: two conversions in ``convert``, one a condition in ``stray`` and ``vref``, one in ``convert_200k``
+     - 282 minutes
+   * - ``range`` with the trial bits released one after another under one EXC edge (the first of the two runs of this tree also held the margin and phase generator changes)
+     - 236.8 minutes, with ``range`` at 19.5 in place of 84
+   * - pivtol 1e-20, which orders the ss_cold matrix as well as tt's (three times faster at ss_cold)
+     - not taken, because it moves the strobe residues by up to 5.5 mV against the 1 mV allowed
+
+The remaining cost is the conversions themselves (about 5.5 minutes each at tt and 2.5 times that at ss_cold), so CI comes within its budget only once a conversion is cheaper or the rule for simulator settings is reviewed against the numerical floor that the design notes record.
