@@ -199,7 +199,7 @@ A trace of the failed Newton solves of the ss_cold ``convert`` run (through a li
 
 ``time signoff run signoff/hescap.toml`` on this machine (eight cores, the build and tests not included) took 51.7 minutes and 311 minutes of user CPU, against 160 for all of CI. Added over its runs, ngspice's analysis time was 3,225 s for ``stray``, 3,224 s for ``vref``, 2,574 s for ``convert`` (its ss_cold run stopped early), 1,576 s for ``convert_200k`` and 336 s for ``power``. ``range`` and ``margin`` took about 97 and 42 minutes of run time. The two largest items are therefore the ``range`` bench and the ss_cold ordering of the solver. ``bash .ci/run`` on a clean clone then took 45.7 minutes and 282 minutes of user CPU, and ``signoff/pending`` lists the overrun.
 
-``bash .ci/run`` on a clean clone of the tree with the shorter ``range`` bench, the placed ``margin`` sensor and the sharpened phase generator took 39.2 minutes on eight cores and 236.8 minutes of user CPU, against 160. Its runs took, one after another, 19.5 minutes for ``range`` (90 runs), 35.0 for ``margin``, 50.7 for ``convert`` (now run to the end at ss_cold), 51.9 for ``stray``, 49.7 for ``vref``, 23.6 for ``convert_200k`` and 5.4 for ``power``. The ss_cold runs of ``convert``, ``stray`` and ``vref`` took 1,686 to 1,759 s each against 611 to 694 s at tt and ff_hot. CI's CPU time was brought down three times, and it is still above its budget:
+``bash .ci/run`` on a clean clone of the tree with the shorter ``range`` bench, the placed ``margin`` sensor and the sharpened phase generator took 39.2 minutes on eight cores and 236.8 minutes of user CPU, against 160. Its runs took, one after another, 19.5 minutes for ``range`` (90 runs), 35.0 for ``margin``, 50.7 for ``convert`` (now run to the end at ss_cold), 51.9 for ``stray``, 49.7 for ``vref``, 23.6 for ``convert_200k`` and 5.4 for ``power``. The ss_cold runs of ``convert``, ``stray`` and ``vref`` took 1,686 to 1,759 s each against 611 to 694 s at tt and ff_hot. Three attempts were made to bring CI's CPU time down, and it is still above its budget:
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ A trace of the failed Newton solves of the ss_cold ``convert`` run (through a li
      - CI's CPU time
    * - Fewer points: two conversions in ``convert``, one a condition in ``stray`` and ``vref``, one in ``convert_200k``
      - 282 minutes
-   * - ``range`` with the trial bits released one after another under one EXC edge (the first of the two runs of this tree also held the margin and phase generator changes)
+   * - ``range`` with the trial bits released one after another under one EXC edge (the same CI run also held the margin and phase generator changes)
      - 236.8 minutes, with ``range`` at 19.5 in place of 84
    * - pivtol 1e-20, which orders the ss_cold matrix as well as tt's (three times faster at ss_cold)
      - not taken, because it moves the strobe residues by up to 5.5 mV against the 1 mV allowed
