@@ -59,7 +59,7 @@ Each failure is kept with its cause and its fix.
    trtol 0.5 was measured against trtol 1 on the ``power`` deck at tt (reltol 1e-4, gear, one conversion after the run-up, twelve strobes). The residue OUTP − OUTN at the strobes differs by up to 5.4 mV where the residue is 0.47 V and by 0.04 to 1.65 mV at the fine strobes, so it misses the 1 mV agreement that a change of simulator setting must show. Between trtol 0.5 and 0.3 the residues still differ by up to 2.5 mV, and between trtol 1 and 0.3 by up to 7.0 mV, which is the numerical error of the reltol 1e-4 run itself rather than of the new setting. A rerun of ``power`` at tt on the present circuit, with the residues saved, gives differences of 0.04 to 1.85 mV between trtol 1 and 0.5 over the eleven strobes, the largest at the eighth, still above the 1 mV. trtol 0.5 is kept because it is a tightening, needed for the runs to finish, and it costs 20 % more CPU (326 s against 272 s for that deck).
 #. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. The decks keep reltol 1e-4.
 
-#. The ``range`` bench cost 84 minutes of one CI run (90 runs of 46 to 110 s), although its step was not the cause: a 50 ns maximum step saved 7 s and moved fine bit 0 by 0.4 %. Of the 12,151 time points of a run, about 10,000 follow the 56 edges of EXC and the trial bits, since both EXC edges of every window switch the EXC driver and all fourteen plate drivers. The bench now raises EXC once and releases the trial bits one after another, 0.3 µs apart, so that each edge switches one driver and its plate stays at VSS. A run takes 3,073 points and 12.4 s in place of 50 s at tt. The count is also read as its difference from the VG level, because a measure keeps seven digits and the count's 1 V level cost the small bits 20 aC of resolution. With reltol 1e-5, where both methods have settled, every coarse segment and the fine full scale agree within 0.01 % between the two benches, fine_fs_ratio within 0.003 %, and the three smallest fine bits within 50 aC. The first method moves those bits by up to 75 aC by itself when only its time step goes from 5 ns to 2 ns. At reltol 1e-4 the fine full scale of the new bench is 0.012 % below the first method at tt and 0.005 % at ss_cold (no mismatch, ``signoff sim`` and direct ngspice runs of both decks).
+#. The ``range`` bench cost 84 minutes of one CI run (90 runs of 46 to 110 s), although its step was not the cause: a 50 ns maximum step saved 7 s and moved fine bit 0 by 0.4 %. Of the 12,151 time points of a run, about 10,000 follow the 56 edges of EXC and the trial bits, since both EXC edges of every window switch the EXC driver and all fourteen plate drivers. The bench now raises EXC once and releases the trial bits one after another, 0.3 µs apart, so that each edge switches one driver and its plate stays at VSS. A run takes 3,073 points and 12.4 s in place of 50 s at tt. The count is also read as its difference from the VG level, because a measure keeps seven digits and the count's 1 V level cost the small bits 20 aC of resolution. With reltol 1e-5, where both methods have settled, every coarse segment and the fine full scale agree within 0.01 % between the two benches, fine_fs_ratio within 0.003 %, and each fine bit within 53 aC. The first method moves its fine bits by up to 82 aC by itself when only its time step goes from 5 ns to 2 ns. At reltol 1e-4 the fine full scale of the new bench is 0.012 % below the first method at tt and 0.005 % at ss_cold (no mismatch, ``signoff sim`` and direct ngspice runs of both decks).
 #. The ``noise`` bench needs evaluate as a DC operating point. A 1 PΩ resistor from OUTP to VG in place of the open reset switch let the pA of gmin on VG hold OUTP 1.2 V above VG, with the OTA at its rail, and any smaller resistor (1 GΩ down to 1 Ω) or an inductor left Newton without a solution. The bench now pins VG, OUTP and OUTN to the precharge level and VCTRL to VBN, each through 1 PH, and holds VREFF at VREFC through 1 TΩ.
 #. The bit drivers' dynamic nodes (PULL of a trial bit sits between two off PMOS) stopped that operating point at ss_cold, and 1 TΩ to each such node did not help. The bench drives the plates from VREF and VSS through 1 kΩ instead, whose noise stands in for the drivers'. At tt the drivers gave 7 % of the reset term's power and the resistors give 8 %.
 #. The ``convert`` run at ss_cold stopped with "timestep too small" at 155.157 µs in its second conversion, 157 ns after the CLK fall, where C of the phase generator falls and starts the reset phase through RS, its level shifter and the OTA's own phase generator. C came from one minimum inverter on the RC ramp of D2, which rises at about 4 mV/ns at ss_cold, so its edge took 16 ns (90 to 10 %) and the step grew to 2.8 ns on it. The next trial step of 5.6 ns held the whole cascade. In that solve the Newton iterate of X in the level shifter ran to 170 V, and then the OTA's phase nodes (PHOD, PC2, PHCB, PHCM, PHEM) went round a cycle of eight iterations between −10 V and +28 V until the solve gave up after 100 iterations. ngspice cut the step to 0.7 ns and started again from that iterate, which reached 10⁶ V within five iterations, and PSP103 took the logarithm of −1.0 in MB5 of the OTA. The iterates were read with a library preloaded into ngspice that wraps the OSDI eval function and writes the solution vector seen by one instance. Over the same ss_cold run it found the same failed solve at the RS edge of the first and fifth periods (15.16 µs and 55.16 µs), where the cut step happened to converge. Two minimum inverters now follow the inverter on each RC node, so that B, C and D switch in under 0.5 ns and the step is already short when the cascade starts. The delays of ``phase_gen`` move by 2.4 ns at most. With them the trace of a copy of that run finds no failed solve at any internal edge, and ``signoff sim signoff/hescap.toml convert --corner ss_cold`` runs to the end with 0.05 LSB (code 812 for 811.95 and 812.05 units), as do tt and ff_hot.
