@@ -48,14 +48,15 @@ op
 * The units' instance names carry bus indices, which the @ syntax cannot read, so show writes each
 * unit to a file that is read back.
 echo coarse units of segments S0 to S3 > array_units.txt
+let cref_ff = 0
 foreach segment 0 1 2 3
+  let cref_ff = cref_ff + @c.xfront.xpca.xcoarse.xcc{$segment}.c1[capacitance]*1e15
   let unit = 0
   while unit < 116
     show c.xfront.xpca.xcoarse.xc{$segment}[$&unit].c1 : capacitance >> array_units.txt
     let unit = unit + 1
   end
 end
-let cref_ff = 0
 let units_read = 0
 fopen array_file array_units.txt
 let length = 0
@@ -70,10 +71,6 @@ while length >= 0
   end
 end
 fclose $array_file
-let cref_ff = cref_ff + @c.xfront.xpca.xcoarse.xcc0.c1[capacitance]*1e15
-let cref_ff = cref_ff + @c.xfront.xpca.xcoarse.xcc1.c1[capacitance]*1e15
-let cref_ff = cref_ff + @c.xfront.xpca.xcoarse.xcc2.c1[capacitance]*1e15
-let cref_ff = cref_ff + @c.xfront.xpca.xcoarse.xcc3.c1[capacitance]*1e15
 
 * stop on a unit that show did not find
 if units_read ne 464
