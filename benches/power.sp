@@ -8,9 +8,10 @@ vcondition condition 0 0
 .csparam t_from={t_first} t_to={t_first + 11*period}
 
 .control
-* average over the eleven periods of the conversion, from AVDD, DVDD and the VREF board source
+* average over the eleven periods of the conversion, from AVDD, DVDD and the VREF board source,
+* whose current is the drop on its 100 ohm
 setplot tran1
-let p_total = -v(avdd)*i(vavdd) - v(dvdd)*i(vdvdd) - v(vref_board)*i(vref_source)
+let p_total = -v(avdd)*i(vavdd) - v(dvdd)*i(vdvdd) + v(vref_board)*(v(vref_board) - v(vref))/100
 let p_analog = -v(avdd)*i(vavdd)
 meas tran p_avg avg p_total from=$&t_from to=$&t_to
 meas tran p_avdd avg p_analog from=$&t_from to=$&t_to

@@ -63,6 +63,7 @@ Each failure is kept with its cause and its fix.
 #. The ``noise`` bench needs evaluate as a DC operating point. A 1 PΩ resistor from OUTP to VG in place of the open reset switch let the pA of gmin on VG hold OUTP 1.2 V above VG, with the OTA at its rail, and any smaller resistor (1 GΩ down to 1 Ω) or an inductor left Newton without a solution. The bench now pins VG, OUTP and OUTN to the precharge level and VCTRL to VBN, each through 1 PH, and holds VREFF at VREFC through 1 TΩ.
 #. The bit drivers' dynamic nodes (PULL of a trial bit sits between two off PMOS) stopped that operating point at ss_cold, and 1 TΩ to each such node did not help. The bench drives the plates from VREF and VSS through 1 kΩ instead, whose noise stands in for the drivers'. At tt the drivers gave 7 % of the reset term's power and the resistors give 8 %.
 #. The ``convert`` run at ss_cold stopped with "timestep too small" at 155.157 µs in its second conversion, 157 ns after the CLK fall, where C of the phase generator falls and starts the reset phase through RS, its level shifter and the OTA's own phase generator. C came from one minimum inverter on the RC ramp of D2, which rises at about 4 mV/ns at ss_cold, so its edge took 16 ns (90 to 10 %) and the step grew to 2.8 ns on it. The next trial step of 5.6 ns held the whole cascade. In that solve the Newton iterate of X in the level shifter ran to 170 V, and then the OTA's phase nodes (PHOD, PC2, PHCB, PHCM, PHEM) went round a cycle of eight iterations between −10 V and +28 V until the solve gave up after 100 iterations. ngspice cut the step to 0.7 ns and started again from that iterate, which reached 10⁶ V within five iterations, and PSP103 took the logarithm of −1.0 in MB5 of the OTA. The iterates were read with a library preloaded into ngspice that wraps the OSDI eval function and writes the solution vector seen by one instance. Over the same ss_cold run it found the same failed solve at the RS edge of the first and fifth periods (15.16 µs and 55.16 µs), where the cut step happened to converge. Two minimum inverters now follow the inverter on each RC node, so that B, C and D switch in under 0.5 ns and the step is already short when the cascade starts. The delays of ``phase_gen`` move by 2.4 ns at most. With them the trace of a copy of that run finds no failed solve at any internal edge, and ``signoff sim signoff/hescap.toml convert --corner ss_cold`` runs to the end with 0.05 LSB (code 812 for 811.95 and 812.05 units), as do tt and ff_hot.
+#. The whole-circuit runs spent part of their Newton iterations on the bench. The bench capacitors (``bench_capacitor``, ``bench_stray``) were ideal capacitors behind behavioural voltage sources, and the reference came from a voltage source behind 100 Ω, so each of them put a branch current into every solve. In quiet evaluate at ss_cold those currents moved by about 2 pA between iterations, against the abstol of 1 pA, and about 380 solves of a ``convert`` run went to 100 iterations and cut the step. Each bench capacitor now sits on a node that a behavioural current into 1 Ω holds at its set voltage, and its current, read as that node's offset, is mirrored into the other pin. The reference is the same source in its Norton form, a current of the board voltage over 100 Ω into 100 Ω. Both are the same circuit to the converter. For the first 30 µs of the ss_cold ``vref`` deck the iterations fell from 36,133 to 31,856 and the analysis time from 193 s to 166 s (two runs at a time, direct ngspice runs), and ``signoff sim signoff/hescap.toml power --corner tt`` took 274 s of analysis (three runs at a time) against 5.4 minutes in the last CI run (eight at a time), with 0.2564 mW against 0.256 mW. The same change to the clock and reset sources behind 1 kΩ and to the fine unit meter's amplifier saved nothing (31,895 iterations).
 
 Conversions on transistors
 --------------------------
@@ -136,10 +137,16 @@ A conversion must cost at most 2 minutes of CPU at tt. It costs about 5.5 minute
      - 117 s against 89 s for the first 30 µs of ``vref`` at tt, because it needs 60 % more iterations
    * - No buffer cells between the SAR's output bridges and the plate drivers, and RST_N released after the CLK fall before the first conversion
      - 56 MOS fewer (an eighth of the load time), and about 1,000 time points fewer a run
+   * - chgtol 1e-13 in place of 1e-14
+     - ``margin`` at tt took 3,379 time points and 38 s against 6,300 and 71 s, with both of its residues within 0.08 mV, but ``power`` at tt stopped with "timestep too small" at 55.12 µs, 120 ns after a CLK fall, so it is not used
+   * - Bench capacitors and the reference source without branch currents (see the design failures)
+     - ``power`` 274 s of analysis against 5.4 minutes in the last CI run, and 12 % fewer iterations at ss_cold
 
-At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. The residues differ by the same amounts 2 ns, 20 ns and 200 ns before each strobe as at the strobe itself (2.80 against 2.83 mV at the first strobe, 5.50 against 5.20 mV at the sixth, in reruns of ``power`` at tt with the residues saved), so the difference lies in the settled residue and not in the timing of the strobe. The same holds for trtol 1 against 0.5 (1.53 and 1.58 mV at the first strobe, 1.73 and 1.84 mV at the sixth). A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor.
+The step is set by the truncation error of the small charges. With trtol 0.5 a second trtol of 5 or an itl4 of 40 left the time points of ``margin`` at tt unchanged (6,300 accepted, 2,353 rejected), while chgtol 1e-13 halved them. Each logic transition thus costs about 20 to 35 time points whatever its speed, because the allowed error on a node of a few femtofarads is fixed and a slower edge only lengthens the steps in proportion. The points of an event follow from the number of transitions that switch one after another. At the strobe of ``margin`` (CLK fall at 15 µs) 25 transitions run in sequence over 5.4 ns and take about 470 time points: the phase generator's clock buffer and STB, the comparator's latch and RDY, the phase generator's EV, the EXC driver's break-before-make and the plate drivers' GATE_DOWN, RELEASE and GATE_UP. The CLK rise costs about 190 points for the hold switch and its level shifter, the opening of the reset switch about 290 (its level shifter and the OTA's three ordered CMFB phases), and the rise of EV with EXC and the plates about 270. A conversion gets markedly cheaper only with fewer transitions in sequence after each edge, which is a change of the phase sequence and not of one block.
 
-Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts two points (n ± 0.05 units at the boundary from coarse code 6 to 7, the first one right after RST_N), ``stray`` and ``vref`` one point at n + 0.45 units under each of their two conditions, and ``convert_200k`` one point. The second coarse boundary, both ends of the span, the point past the span and the points at n − 0.45 units are left out. Even so CI stays above its budget (see below).
+At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. The residues differ by the same amounts 2 ns, 20 ns and 200 ns before each strobe as at the strobe itself (2.80 against 2.83 mV at the first strobe, 5.50 against 5.20 mV at the sixth, in reruns of ``power`` at tt with the residues saved), so the difference lies in the settled residue and not in the timing of the strobe. The same holds for trtol 1 against 0.5 (1.53 and 1.58 mV at the first strobe, 1.73 and 1.84 mV at the sixth). A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor. The order is taken at the first Newton iteration of the operating point at zero supply, where every MOS is off and each node holds only the leakage of the channels on it. At −40 °C in the ss models those are below pivtol (1e-13 S), so the solver cannot pivot on the diagonal. The cause is spread over the whole circuit: a 1 TΩ resistor to ground on every internal net of one cell type restores the order only in part (6,187 fill-ins for the plate drivers, 13,635 for the OTA, 17,563 for the level shifters, against 2,261 with pivtol 1e-15), and a supply that starts at 30 %, 60 % or 100 % of its value made it worse (about 129,000 fill-ins and a 285 s operating point).
+
+Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts one point (n + 0.05 units at the boundary from coarse code 6 to 7, right after RST_N), ``convert_200k`` the point n − 0.05 units, and ``stray`` and ``vref`` one point at n + 0.45 units under each of their two conditions. The point n − 0.05 units at 100 kHz, the second coarse boundary, both ends of the span, the point past the span and the points at n − 0.45 units are left out. These are the fewest conversions that the rows allow, and CI still stays above its budget (see below).
 
 CPU time of the benches
 -----------------------
@@ -195,7 +202,7 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - two conversions each at tt, ss_cold, ff_hot, in ``signoff run``
      - 674 to 697 s of analysis at tt and ff_hot, 1,853 to 1,856 s at ss_cold
 
-A trace of the failed Newton solves of the ss_cold ``convert`` run (through a library preloaded into ngspice that wraps the OSDI eval function) found about 380 failed solves in the quiet part of evaluate, each of 100 iterations followed by a cut of the step. They fail on branch currents alone, which stay about 2 pA apart between iterations against the abstol of 1 pA, and the branches are those of the bench's behavioural capacitors (``bench_stray`` and ``bench_capacitor``) and of the VREF source. They are a likely part of the ss_cold run time that has not been taken out yet.
+A trace of the failed Newton solves of the ss_cold ``convert`` run (through a library preloaded into ngspice that wraps the OSDI eval function) found about 380 failed solves in the quiet part of evaluate, each of 100 iterations followed by a cut of the step. They failed on the branch currents of the bench capacitors and of the VREF source, which are now built without branch currents (see the design failures).
 
 ``time signoff run signoff/hescap.toml`` on this machine (eight cores, the build and tests not included) took 51.7 minutes and 311 minutes of user CPU, against 160 for all of CI. Added over its runs, ngspice's analysis time was 3,225 s for ``stray``, 3,224 s for ``vref``, 2,574 s for ``convert`` (its ss_cold run stopped early), 1,576 s for ``convert_200k`` and 336 s for ``power``. ``range`` and ``margin`` took about 97 and 42 minutes of run time. The two largest items are therefore the ``range`` bench and the ss_cold ordering of the solver. ``bash .ci/run`` on a clean clone then took 45.7 minutes and 282 minutes of user CPU, and ``signoff/pending`` lists the overrun.
 

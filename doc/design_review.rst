@@ -21,7 +21,7 @@ The plan was read by reviewers who had no part in it, and each finding below was
      - "Kept if CREF <= CSENS" truncates. Csens = 300.05 units with 0.5 fC of injection converts to 299 (-1.05 LSB).
      - fatal
      - Half-unit rounding capacitor (two units in series) from EXC to VG, so the code is round(Csens/Cu).
-     - ``convert`` test points at n +- 0.05 units
+     - ``convert`` at n + 0.05 units, where a truncating converter with injection gives n - 1
    * - 3
      - A binary coarse array puts the mismatch of 812 units on the step from code 3 to 4, and the fine overlap fails in most seeds.
      - fatal
@@ -84,7 +84,7 @@ Second review of the plan
      - Test points at n +- 0.3 units pass a converter whose thresholds are shifted by 0.7 LSB, whose worst error is 1.2 LSB.
      - serious
      - Test points at n +- 0.05 units, so any shift above 0.55 LSB gives an error above 1 LSB at one of them.
-     - ``convert``, ``convert_200k``
+     - ``convert`` at n + 0.05 units and ``convert_200k`` at n - 0.05 units
    * - 13
      - The charge that EXC and the plates draw through the filter resistor moves VREFF during evaluate, and OUTP follows it with a gain of 1 + C_VG/CF, about 240.
      - serious

@@ -24,8 +24,11 @@ vavdd avdd 0 pwl(0 0 200n {vdd})
 vdvdd dvdd 0 pwl(0 0 200n {dvdd})
 
 * reference from 100 ohm with the board's 100 pF, stepped from vref_first to vref_second at t_switch
+* The source is in its Norton form, a current of v(vref_board)/100 ohm into 100 ohm, so that no
+* branch current enters the Newton solves (see bench_capacitor).
 vref_source vref_board 0 pwl(0 0 200n {vref*vref_first} {t_switch} {vref*vref_first} {t_switch + 1u} {vref*vref_second})
-rref vref_board vref 100
+gref 0 vref vref_board 0 0.01
+rref vref 0 100
 cref vref 0 100p
 
 * clock, start and reset from DVDD-level sources behind 1 kohm, START held high

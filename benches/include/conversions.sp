@@ -22,7 +22,7 @@ xstray_vg vg stray_pf bench_stray
 set num_threads=1
 
 save clk dvdd done coarse2 coarse1 coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 units unit_ff condition
-save avdd vref_board vavdd#branch vdvdd#branch vref_source#branch
+save avdd vref_board vref vavdd#branch vdvdd#branch
 tran 200n $&t_end
 rusage time
 linearize

@@ -10,19 +10,24 @@ cstray_vg vg vss {stray}
 .ends pressure_sensor
 
 * A capacitance of v(units) fine units between a and b, the fine unit read from v(unit_ff) in fF.
-* An ideal capacitor behind a behavioural source moves exactly k*cmax*(a - b) onto a, and the
-* mirrored current leaves b, so both pins see the capacitance. Change units only while a - b is
-* steady, because the change itself moves charge.
+* An ideal capacitor sits on a node that a behavioural current into 1 ohm holds at
+* a - k*(a - b), so it moves exactly k*cmax*(a - b) onto a, and the current it passes, read as the
+* node's offset, is mirrored into b, so both pins see the capacitance. Change units only while
+* a - b is steady, because the change itself moves charge.
+* A voltage source in place of the 1 ohm adds a branch current to every Newton solve. In quiet
+* evaluate at ss_cold that current moved by about 2 pA between iterations against the 1 pA abstol,
+* and hundreds of solves ran to 100 iterations and cut the step.
 .subckt bench_capacitor a b units unit_ff cmax=10p
-bdrive drive 0 v = v(a) - (v(a) - v(b))*v(units)*v(unit_ff)*1e-15/{cmax}
-vsense sense drive 0
-cbench a sense {cmax}
-fmirror 0 b vsense 1
+bdrive 0 drive i = v(a) - (v(a) - v(b))*v(units)*v(unit_ff)*1e-15/{cmax}
+rdrive drive 0 1
+cbench a drive {cmax}
+bmirror 0 b i = v(drive) - v(a) + (v(a) - v(b))*v(units)*v(unit_ff)*1e-15/{cmax}
 .ends bench_capacitor
 
-* A capacitance of v(picofarads) pF from a to ground, switched the same way
+* A capacitance of v(picofarads) pF from a to ground, built the same way
 .subckt bench_stray a picofarads cmax=20p
-bdrive drive 0 v = v(a) - v(a)*v(picofarads)*1e-12/{cmax}
+bdrive 0 drive i = v(a) - v(a)*v(picofarads)*1e-12/{cmax}
+rdrive drive 0 1
 cbench a drive {cmax}
 .ends bench_stray
 

@@ -30,12 +30,12 @@ Each figure below comes from a run of `signoff` on the schematic (no layout has 
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| conversion_typical | 1 LSB at tt | 0.05 LSB (811.95 and 812.05 units both give 812, the first after RST_N) | `signoff run signoff/hescap.toml` |
+| conversion_typical | 1 LSB at tt | 0.05 LSB (812.05 units gives 812 in the first conversion after RST_N) | `signoff run signoff/hescap.toml` |
 | code_error | 1 LSB | 0.05 LSB at tt, ss_cold and ff_hot on the schematic; the array is not extracted | the same run |
 | stray_shift | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot | the same run |
 | vref_shift | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot | the same run |
 | power | at most 0.55 mW | 0.256 mW | the same run |
-| conversion_200k (stretch) | 1 LSB | 0.05 LSB at tt, ss_cold and ff_hot | the same run |
+| conversion_200k (stretch) | 1 LSB | 0.05 LSB at tt, ss_cold and ff_hot (811.95 units gives 812) | the same run |
 | dnl_midscale | ±0.5 LSB at 3σ | −0.123 to +0.121 LSB | the same run, 30 samples at tt |
 | fine_overlap | at least 1.10 | 1.1019 worst of 90 values | the same run, 30 samples at tt, ss_cold and ff_hot |
 | pm_differential | at least 55° | 83.2° worst (ff_hot) | `signoff sim signoff/hescap.toml stability` at tt, ss_cold and ff_hot |
