@@ -118,7 +118,7 @@ A hand estimate at tt agrees. The input pair (0.374 mS), the sinks (0.158 mS) an
 CPU time of a conversion
 ------------------------
 
-A conversion must cost at most 2 minutes of CPU at tt. It costs about 5.5 minutes. In ``signoff run signoff/hescap.toml``, with eight runs at a time on this machine, the tt runs of ``convert``, ``stray`` and ``vref`` took 674 to 688 s of analysis for two conversions after a 10 µs run-up, and ``power`` took 336 s for one. On an idle machine the same deck runs about 15 % faster (the first 30 µs of the ``vref`` deck at tt took 76.6 s idle against 88.7 s loaded). Nine tenths of the time goes into evaluating the MOS models: for those 30 µs ngspice spent 60.7 s loading the matrix, 7.3 s factoring and 3.2 s solving it, over 9,405 time points (a quarter of them rejected) and 31,661 iterations. Its 4,016 equations are mostly the internal nodes of about 450 MOS. Most time points fall in the first 200 ns after each CLK edge, where the phase generator, the plate drivers and the comparator switch. The attempts, each measured at tt:
+A conversion must cost at most 2 minutes of CPU at tt. It costs about 5 minutes (316 s of analysis for the one conversion and the 10 µs run-up of ``convert`` at tt in the latest CI run). In ``signoff run signoff/hescap.toml``, with eight runs at a time on this machine, the tt runs of ``convert``, ``stray`` and ``vref`` took 674 to 688 s of analysis for two conversions after a 10 µs run-up, and ``power`` took 336 s for one. On an idle machine the same deck runs about 15 % faster (the first 30 µs of the ``vref`` deck at tt took 76.6 s idle against 88.7 s loaded). Nine tenths of the time goes into evaluating the MOS models: for those 30 µs ngspice spent 60.7 s loading the matrix, 7.3 s factoring and 3.2 s solving it, over 9,405 time points (a quarter of them rejected) and 31,661 iterations. Its 4,016 equations are mostly the internal nodes of about 450 MOS. Most time points fall in the first 200 ns after each CLK edge, where the phase generator, the plate drivers and the comparator switch. The attempts, each measured at tt:
 
 .. list-table::
    :header-rows: 1
@@ -198,15 +198,18 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
    * - ``pressure``
      - tt, one conversion after a 10 µs run-up, eight runs at a time
      - 303 s
-   * - ``convert``, ``stray``, ``vref``
+   * - ``stray``, ``vref``
      - two conversions each at tt, ss_cold, ff_hot, in ``signoff run``
-     - 674 to 697 s of analysis at tt and ff_hot, 1,853 to 1,856 s at ss_cold
+     - 597 to 646 s of analysis at tt and ff_hot, 1,476 to 1,520 s at ss_cold
+   * - ``convert``
+     - one conversion at tt, ss_cold, ff_hot, in ``signoff run``
+     - 316 s, 862 s, 285 s of analysis
 
 A trace of the failed Newton solves of the ss_cold ``convert`` run (through a library preloaded into ngspice that wraps the OSDI eval function) found about 380 failed solves in the quiet part of evaluate, each of 100 iterations followed by a cut of the step. They failed on the branch currents of the bench capacitors and of the VREF source, which are now built without branch currents (see the design failures).
 
 ``time signoff run signoff/hescap.toml`` on this machine (eight cores, the build and tests not included) took 51.7 minutes and 311 minutes of user CPU, against 160 for all of CI. Added over its runs, ngspice's analysis time was 3,225 s for ``stray``, 3,224 s for ``vref``, 2,574 s for ``convert`` (its ss_cold run stopped early), 1,576 s for ``convert_200k`` and 336 s for ``power``. ``range`` and ``margin`` took about 97 and 42 minutes of run time. The two largest items are therefore the ``range`` bench and the ss_cold ordering of the solver. ``bash .ci/run`` on a clean clone then took 45.7 minutes and 282 minutes of user CPU, and ``signoff/pending`` lists the overrun.
 
-``bash .ci/run`` on a clean clone of the tree with the shorter ``range`` bench, the placed ``margin`` sensor and the sharpened phase generator took 39.2 minutes on eight cores and 236.8 minutes of user CPU, against 160. Its runs took, one after another, 19.5 minutes for ``range`` (90 runs), 35.0 for ``margin``, 50.7 for ``convert`` (now run to the end at ss_cold), 51.9 for ``stray``, 49.7 for ``vref``, 23.6 for ``convert_200k`` and 5.4 for ``power``. The ss_cold runs of ``convert``, ``stray`` and ``vref`` took 1,686 to 1,759 s each against 611 to 694 s at tt and ff_hot. Three attempts were made to bring CI's CPU time down, and it is still above its budget:
+``bash .ci/run`` on a clean clone of the tree with the shorter ``range`` bench, the placed ``margin`` sensor and the sharpened phase generator took 39.2 minutes on eight cores and 236.8 minutes of user CPU, against 160. Its runs took, one after another, 19.5 minutes for ``range`` (90 runs), 35.0 for ``margin``, 50.7 for ``convert`` (now run to the end at ss_cold), 51.9 for ``stray``, 49.7 for ``vref``, 23.6 for ``convert_200k`` and 5.4 for ``power``. The ss_cold runs of ``convert``, ``stray`` and ``vref`` took 1,686 to 1,759 s each against 611 to 694 s at tt and ff_hot. Four attempts were made to bring CI's CPU time down, and it is still above its budget:
 
 .. list-table::
    :header-rows: 1
@@ -219,5 +222,9 @@ A trace of the failed Newton solves of the ss_cold ``convert`` run (through a li
      - 236.8 minutes, with ``range`` at 19.5 in place of 84
    * - pivtol 1e-20, which orders the ss_cold matrix as well as tt's (three times faster at ss_cold)
      - not taken, because it moves the strobe residues by up to 5.5 mV against the 1 mV allowed
+   * - Bench capacitors and VREF source without branch currents, and one conversion in ``convert``
+     - 197.6 minutes
 
-The remaining cost is the conversions themselves (about 5.5 minutes each at tt and 2.5 times that at ss_cold), so CI comes within its budget only once a conversion is cheaper or the rule for simulator settings is reviewed against the numerical floor that the design notes record.
+``bash .ci/run`` on a clean clone of that tree took 33.4 minutes on eight cores and 197.6 minutes of user CPU. ngspice's analysis took 316, 862 and 285 s for ``convert`` at tt, ss_cold and ff_hot (one conversion), 646, 1,520 and 597 s for ``stray``, 615, 1,476 and 619 s for ``vref``, 268, 712 and 259 s for ``convert_200k`` and 335 s for ``power``. The 30 ``margin`` runs took 33.5 minutes and the 90 ``range`` runs 20.8 minutes, one after another. Every figure of the sign-off was unchanged, with the residue margin at 8.7 mV at 3σ and 11.9 mV in the worst sample.
+
+With the fewest conversions that the rows allow (one each in ``convert`` and ``convert_200k``, two each in ``stray`` and ``vref``), the whole-circuit runs took 142 minutes of analysis and ``margin`` and ``range`` 54 more, so CI cannot reach 160 minutes by the number of points alone. The ss_cold runs of the four converting benches took 76 minutes against 31 for their tt runs, so about 45 minutes are the ss_cold ordering. It comes within its budget only once a conversion is cheaper, which needs fewer transitions in sequence after each edge, or once the rule for simulator settings is reviewed against the numerical floor recorded above.

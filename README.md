@@ -41,7 +41,7 @@ Each figure below comes from a run of `signoff` on the schematic (no layout has 
 | pm_differential | at least 55° | 83.2° worst (ff_hot) | `signoff sim signoff/hescap.toml stability` at tt, ss_cold and ff_hot |
 | pm_common_mode | at least 55° | 94.3° worst (ff_hot) | the same runs |
 | bias_startup | at most 20 µs | within 10 % before the supply ramp ends | `signoff run signoff/hescap.toml` |
-| residue_margin | 0 mV at 3σ | 8.7 mV at 3σ of 30 samples at tt (worst sample 12.0 mV), every decision right | `signoff run signoff/hescap.toml` |
+| residue_margin | 0 mV at 3σ | 8.7 mV at 3σ of 30 samples at tt (worst sample 11.9 mV), every decision right | `signoff run signoff/hescap.toml` |
 | code_noise (stretch) | at most 0.2 LSB rms | 0.105 LSB worst (ff_hot), an estimate from .noise | `signoff sim signoff/hescap.toml noise` at tt, ss_cold and ff_hot |
 
 The whole-circuit benches (convert, stray, vref, power, convert_200k, pressure) run the transistors with the SAR logic co-simulated through d_cosim, as one transient of back-to-back conversions with START held high. The first conversion follows the release of RST_N and counts. The fine unit is read inside the same transient by a charge meter on a probe copy of the fine array, and the bench capacitance is set in those units.
