@@ -68,7 +68,7 @@ Each failure is kept with its cause and its fix.
 Conversions on transistors
 --------------------------
 
-In ``signoff run signoff/hescap.toml`` (schematic, gear, reltol 1e-4, trtol 0.5) every whole-circuit conversion at tt and ff_hot ran to the end. ``convert`` converted 811.95 units (the first conversion after RST_N) and 812.05 units to 812 at tt and ff_hot, an error of 0.05 LSB. ``stray`` and ``vref`` converted 812.45 units to 812 under both of their conditions at all three corners, a shift of 0 LSB, and ``convert_200k`` gave 0.05 LSB at every corner. The ``convert`` run at ss_cold stopped with "timestep too small" at 155 µs, in its second conversion, until the phase generator's RC stages were sharpened (see the design failures), and it now gives 0.05 LSB as well. ``power`` gave 0.256 mW at tt, and ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
+In the ``signoff run signoff/hescap.toml`` of the latest CI run (schematic, gear, reltol 1e-4, trtol 0.5) every whole-circuit conversion ran to the end at all three corners. ``convert`` converted 812.05 units, in the first conversion after RST_N, to 812, an error of 0.05 LSB, and ``convert_200k`` converted 811.95 units to 812. ``stray`` and ``vref`` converted 812.45 units to 812 under both of their conditions, a shift of 0 LSB. In earlier runs, when ``convert`` still converted 811.95 and 812.05 units, its ss_cold run stopped with "timestep too small" at 155 µs, in its second conversion, until the phase generator's RC stages were sharpened (see the design failures). ``power`` gave 0.256 mW at tt, and ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
 
 ``margin`` places its sensor on the converter's own threshold between codes 464 and 465 before the trials, so that the split of the two residues holds only the offset, common-mode error and injection that the row is about. The array's mismatch is judged by ``dnl`` and ``range``. An operating point at zero supply sets up the instances, and the bench then reads, in the same run and so in the same mismatch sample, CREF(464) as the 464 units of coarse segments S0 to S3 with their coupling capacitors to VG, C(bit 0) as fine bit 0 with its coupling, and the half unit as the series value of its two units. The sensor is set to CREF(464) + ½ C(bit 0) − C(half unit) and printed as ``csens_ff``. ngspice's ``@`` syntax cannot read the coarse units, whose instance names carry bus indices, so the bench writes them with ``show`` to a file in its run folder and reads them back with ``fopen`` and ``fread``. It stops with an error if it finds fewer than 464. The switch that clears the middle node of the half unit is not counted, so its effect on the half unit stays in the figure. Once the fine array is extracted, the bench must read bit 0 and its wiring from the extracted netlist.
 
