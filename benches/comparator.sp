@@ -12,38 +12,21 @@ rstb stb_src stb 2k
 
 * set common mode and difference during each low strobe
 * The strobes are: one to settle, +-1 mV at 0.6, 1.0 and 1.4 V, full scale up with a 1 mV
-* decision after it, full scale down with a 1 mV decision after it, then a six-step offset search
-* at 0.6, 1.0 and 1.4 V.
+* decision after it, full scale down with a 1 mV decision after it, then a ten-step trip-point
+* search at each of 0.6, 1.0 and 1.4 V.
 vcm cm 0 pwl(0u 1 5.1u 1 5.12u 0.6 10.1u 0.6 10.12u 0.6 15.1u 0.6
 + 15.12u 1 20.1u 1 20.12u 1 25.1u 1 25.12u 1.4 30.1u 1.4
 + 30.12u 1.4 35.1u 1.4 35.12u 1.26 40.1u 1.26 40.12u 1 45.1u 1
-+ 45.12u 1.26 50.1u 1.26 50.12u 1 55.1u 1 55.12u 0.6 85.1u 0.6
-+ 85.12u 1 115.1u 1 115.12u 1.4)
++ 45.12u 1.26 50.1u 1.26 50.12u 1 55.1u 1 55.12u 0.6 105.1u 0.6
++ 105.12u 1 155.1u 1 155.12u 1.4)
 vvd vd 0 pwl(0u 0.001 5.1u 0.001 5.12u 0.001 10.1u 0.001 10.12u -0.001 15.1u -0.001
 + 15.12u 0.001 20.1u 0.001 20.12u -0.001 25.1u -0.001 25.12u 0.001 30.1u 0.001
 + 30.12u -0.001 35.1u -0.001 35.12u 2.42 40.1u 2.42 40.12u -0.001 45.1u -0.001
-+ 45.12u -2.42 50.1u -2.42 50.12u 0.001 55.1u 0.001 55.12u 0 85.1u 0
-+ 85.12u 0 115.1u 0 115.12u 0)
++ 45.12u -2.42 50.1u -2.42 50.12u 0.001 55.1u 0.001 55.12u 0)
 
-* step the offset search after each decision
-* Each window carries one step in volts, and its 190 ns area on 190 nF moves VS by that step,
-* down when OUT is high.
-vwin win 0 pwl(0 0 58u 0 58.01u 0.002 58.19u 0.002 58.2u 0 63u 0
-+ 63.01u 0.001 63.19u 0.001 63.2u 0 68u 0 68.01u 0.0005 68.19u 0.0005
-+ 68.2u 0 73u 0 73.01u 0.00025 73.19u 0.00025 73.2u 0 78u 0
-+ 78.01u 0.000125 78.19u 0.000125 78.2u 0 83u 0 83.01u 6.25e-05 83.19u 6.25e-05
-+ 83.2u 0 88u 0 88.01u 0.002 88.19u 0.002 88.2u 0 93u 0
-+ 93.01u 0.001 93.19u 0.001 93.2u 0 98u 0 98.01u 0.0005 98.19u 0.0005
-+ 98.2u 0 103u 0 103.01u 0.00025 103.19u 0.00025 103.2u 0 108u 0
-+ 108.01u 0.000125 108.19u 0.000125 108.2u 0 113u 0 113.01u 6.25e-05 113.19u 6.25e-05
-+ 113.2u 0 118u 0 118.01u 0.002 118.19u 0.002 118.2u 0 123u 0
-+ 123.01u 0.001 123.19u 0.001 123.2u 0 128u 0 128.01u 0.0005 128.19u 0.0005
-+ 128.2u 0 133u 0 133.01u 0.00025 133.19u 0.00025 133.2u 0 138u 0
-+ 138.01u 0.000125 138.19u 0.000125 138.2u 0 143u 0 143.01u 6.25e-05 143.19u 6.25e-05
-+ 143.2u 0)
-bsearch 0 vs i = v(win) * (v(out) > {dvdd/2} ? -1 : 1)
-csearch vs 0 190n
-rsearch vs 0 1e12
+* search the trip point at 0.6, 1.0 and 1.4 V
+.param search_start=57.5u strobe_period=5u
+.include include/trip_search.sp
 
 * drive the inputs through the OTA output impedance
 bp inp_src 0 v = v(cm) + (v(vd) + v(vs))/2
@@ -67,47 +50,61 @@ xmnr rdyb rdy 0 0 sg13_lv_nmos w=0.15u l=0.13u
 set num_threads=1
 save v(stb) v(out) v(rdy) v(inp) v(inn) v(vs) v(dvdd) v(avdd) vavdd#branch vdvdd#branch
 + v(xdut.tail) v(xdut.ap) v(xdut.an) v(xdut.ckn) v(xdut.ck) v(xdut.lt) v(xdut.p1) v(xdut.p2) v(xdut.oa) v(xdut.ob) v(xdut.stbn) v(xdut.sn) v(xdut.rn) v(xdut.nrdy) v(iref)
-echo "comparator: 29 strobes"
-tran 50n 145u
+echo "comparator: 41 strobes"
+tran 5n 207.5u
 let half = v(dvdd)[0]/2
 let top = v(avdd)[0]
 
 * read each decision at the end of the strobe and again before the next strobe
+* KEEP must hold within a tenth of DVDD of its rail while the latch is reset.
 meas tran cm06p_end find v(out) at=9.95u
 meas tran cm06p_held find v(out) at=12.45u
-let cm06p_ok = (cm06p_end gt half) * (cm06p_held gt half)
+let cm06p_ok = (cm06p_end gt half) * (cm06p_held gt 1.8*half)
 meas tran cm06n_end find v(out) at=14.95u
 meas tran cm06n_held find v(out) at=17.45u
-let cm06n_ok = (cm06n_end lt half) * (cm06n_held lt half)
+let cm06n_ok = (cm06n_end lt half) * (cm06n_held lt 0.2*half)
 meas tran cm10p_end find v(out) at=19.95u
 meas tran cm10p_held find v(out) at=22.45u
-let cm10p_ok = (cm10p_end gt half) * (cm10p_held gt half)
+let cm10p_ok = (cm10p_end gt half) * (cm10p_held gt 1.8*half)
 meas tran cm10n_end find v(out) at=24.95u
 meas tran cm10n_held find v(out) at=27.45u
-let cm10n_ok = (cm10n_end lt half) * (cm10n_held lt half)
+let cm10n_ok = (cm10n_end lt half) * (cm10n_held lt 0.2*half)
 meas tran cm14p_end find v(out) at=29.95u
 meas tran cm14p_held find v(out) at=32.45u
-let cm14p_ok = (cm14p_end gt half) * (cm14p_held gt half)
+let cm14p_ok = (cm14p_end gt half) * (cm14p_held gt 1.8*half)
 meas tran cm14n_end find v(out) at=34.95u
 meas tran cm14n_held find v(out) at=37.45u
-let cm14n_ok = (cm14n_end lt half) * (cm14n_held lt half)
+let cm14n_ok = (cm14n_end lt half) * (cm14n_held lt 0.2*half)
 meas tran fsp_end find v(out) at=39.95u
 meas tran fsp_held find v(out) at=42.45u
-let fsp_ok = (fsp_end gt half) * (fsp_held gt half)
+let fsp_ok = (fsp_end gt half) * (fsp_held gt 1.8*half)
 meas tran recn_end find v(out) at=44.95u
 meas tran recn_held find v(out) at=47.45u
-let recn_ok = (recn_end lt half) * (recn_held lt half)
+let recn_ok = (recn_end lt half) * (recn_held lt 0.2*half)
 meas tran fsn_end find v(out) at=49.95u
 meas tran fsn_held find v(out) at=52.45u
-let fsn_ok = (fsn_end lt half) * (fsn_held lt half)
+let fsn_ok = (fsn_end lt half) * (fsn_held lt 0.2*half)
 meas tran recp_end find v(out) at=54.95u
 meas tran recp_held find v(out) at=57.45u
-let recp_ok = (recp_end gt half) * (recp_held gt half)
+let recp_ok = (recp_end gt half) * (recp_held gt 1.8*half)
 let decide_cm06_ok = cm06p_ok * cm06n_ok
 let decide_cm10_ok = cm10p_ok * cm10n_ok
 let decide_cm14_ok = cm14p_ok * cm14n_ok
 let fullscale_ok = fsp_ok * fsn_ok
 let recovery_ok = recn_ok * recp_ok
+* largest change of KEEP from the end of a strobe to the next
+let droop = 0
+let droop = (abs(cm06p_held - cm06p_end) gt droop ? abs(cm06p_held - cm06p_end) : droop)
+let droop = (abs(cm06n_held - cm06n_end) gt droop ? abs(cm06n_held - cm06n_end) : droop)
+let droop = (abs(cm10p_held - cm10p_end) gt droop ? abs(cm10p_held - cm10p_end) : droop)
+let droop = (abs(cm10n_held - cm10n_end) gt droop ? abs(cm10n_held - cm10n_end) : droop)
+let droop = (abs(cm14p_held - cm14p_end) gt droop ? abs(cm14p_held - cm14p_end) : droop)
+let droop = (abs(cm14n_held - cm14n_end) gt droop ? abs(cm14n_held - cm14n_end) : droop)
+let droop = (abs(fsp_held - fsp_end) gt droop ? abs(fsp_held - fsp_end) : droop)
+let droop = (abs(recn_held - recn_end) gt droop ? abs(recn_held - recn_end) : droop)
+let droop = (abs(fsn_held - fsn_end) gt droop ? abs(fsn_held - fsn_end) : droop)
+let droop = (abs(recp_held - recp_end) gt droop ? abs(recp_held - recp_end) : droop)
+let keep_droop_mv = droop*1e3
 
 * time every 1 mV decision from the strobe to ready
 meas tran t_cm06p trig v(stb) val={half} td=7.4u rise=1 targ v(rdy) val={half} td=7.4u rise=1
@@ -140,13 +137,18 @@ let gain_cm06 = (d_cm06p - d_cm06n)/2m
 let gain_cm10 = (d_cm10p - d_cm10n)/2m
 let gain_cm14 = (d_cm14p - d_cm14n)/2m
 
-* read the offset search
-meas tran vs_cm06 find v(vs) at=84u
+* read each trip point, and fail where a search ran to its end
+meas tran vs_cm06 find v(vs) at=105u
+meas tran vs_cm10 find v(vs) at=155u
+meas tran vs_cm14 find v(vs) at=205u
 let offset_cm06_mv = vs_cm06*1e3
-meas tran vs_cm10 find v(vs) at=114u
 let offset_cm10_mv = vs_cm10*1e3
-meas tran vs_cm14 find v(vs) at=144u
 let offset_cm14_mv = vs_cm14*1e3
+if abs(offset_cm06_mv) > 63.9 or abs(offset_cm10_mv - offset_cm06_mv) > 63.9 or abs(offset_cm14_mv - offset_cm10_mv) > 63.9
+  echo Error: a trip-point search ran to its end of +-63.9 mV
+  print offset_cm06_mv offset_cm10_mv offset_cm14_mv
+  quit 1
+end
 
 * average supply current over the ten checked strobes
 meas tran iavdd_avg avg vavdd#branch from=5u to=55u
@@ -221,7 +223,7 @@ let excursion_mv = excursion*1e3
 
 print decide_cm06_ok decide_cm10_ok decide_cm14_ok fullscale_ok recovery_ok
 print offset_cm06_mv offset_cm10_mv offset_cm14_mv gain_cm06 gain_cm10 gain_cm14
-print decision_ns i_avg_ua i_avdd_ua i_dvdd_ua excursion_mv
+print decision_ns keep_droop_mv i_avg_ua i_avdd_ua i_dvdd_ua excursion_mv
 rusage time
 .endc
 .end

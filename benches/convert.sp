@@ -1,5 +1,5 @@
 Hescap conversion at the coarse boundary from code 6 to 7
-.param clock_hz=100k reset_release=6u conversions=1 switch_at=99
+.param clock_hz=100k reset_release=2u first_precharge=1u conversions=1 switch_at=99
 .param vref_first=1 vref_second=1 stray_first=10 stray_second=10
 
 * n + 0.05 units, the first conversion after RST_N, where a threshold that moves up by more than

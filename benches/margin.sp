@@ -1,7 +1,7 @@
 Hescap residue margin at half an LSB through the real phase sequence
 .include include/bench_common.sp
 
-.param clock_hz=100k reset_release=6u t_switch=1 vref_first=0.9 vref_second=0.9
+.param clock_hz=100k reset_release=2u first_precharge=1u t_switch=1 vref_first=0.9 vref_second=0.9
 
 * sensor in fF, placed before the transient, and 20 pF of stray on each terminal
 vsensor sensor_ff 0 4640
@@ -14,10 +14,10 @@ cstray_vg vg 0 20p
 xfront avdd dvdd 0 vref exc vg clk rst_n keep ft6 ft5 ft4 ft3 ft2 ft1 ft0
 + seg6 seg5 seg4 seg3 seg2 seg1 seg0 hescap_analog
 
-* Trial 464 units from 10 us (four segments) and 465 from 20 us (fine bit 0 added), set just after
-* each rising clock edge as the SAR sets them. DVDD logic behind 1 kohm with 100 ps edges, as
+* Trial 464 units in the first period (four segments) and 465 in the second (fine bit 0 added), set
+* just after each rising clock edge as the SAR sets them. DVDD logic behind 1 kohm with 100 ps edges, as
 * from the SAR's output bridges.
-vseg_on seg_on_source 0 pwl(0 0 10.002u 0 10.0021u {dvdd})
+vseg_on seg_on_source 0 pwl(0 0 {t_first + 2n} 0 {t_first + 2.1n} {dvdd})
 rseg0 seg_on_source seg0 1k
 rseg1 seg_on_source seg1 1k
 rseg2 seg_on_source seg2 1k
@@ -26,7 +26,7 @@ vlow low_source 0 0
 rseg4 low_source seg4 1k
 rseg5 low_source seg5 1k
 rseg6 low_source seg6 1k
-vft0 ft0_source 0 pwl(0 0 20.002u 0 20.0021u {dvdd})
+vft0 ft0_source 0 pwl(0 0 {t_first + 1/clock_hz + 2n} 0 {t_first + 1/clock_hz + 2.1n} {dvdd})
 rft0 ft0_source ft0 1k
 rft1 low_source ft1 1k
 rft2 low_source ft2 1k
@@ -35,6 +35,11 @@ rft4 low_source ft4 1k
 rft5 low_source ft5 1k
 rft6 low_source ft6 1k
 ckeep keep 0 20f
+
+* residues 20 ns before each strobe and the decisions 40 ns after it
+.csparam t_keep={t_first + 0.5/clock_hz - 20n} t_keep_read={t_first + 0.5/clock_hz + 40n}
+.csparam t_reject={t_first + 1.5/clock_hz - 20n} t_reject_read={t_first + 1.5/clock_hz + 40n}
+.csparam t_end={t_first + 1.5/clock_hz + 50n}
 
 .control
 set num_threads=1
@@ -87,15 +92,15 @@ let csens_ff = cref_ff + bit0_ff/2 - half_ff
 print cref_ff bit0_ff half_ff csens_ff
 alter vsensor = csens_ff
 
-tran 200n 25.05u
+tran 200n $&t_end
 
 * residues just before each strobe, and the decisions after it
-meas tran outp_keep find v(xfront.outp) at=14.98u
-meas tran outn_keep find v(xfront.outn) at=14.98u
-meas tran outp_reject find v(xfront.outp) at=24.98u
-meas tran outn_reject find v(xfront.outn) at=24.98u
-meas tran keep_first find v(keep) at=15.04u
-meas tran keep_second find v(keep) at=25.04u
+meas tran outp_keep find v(xfront.outp) at=$&t_keep
+meas tran outn_keep find v(xfront.outn) at=$&t_keep
+meas tran outp_reject find v(xfront.outp) at=$&t_reject
+meas tran outn_reject find v(xfront.outn) at=$&t_reject
+meas tran keep_first find v(keep) at=$&t_keep_read
+meas tran keep_second find v(keep) at=$&t_reject_read
 let residue_keep_mv = (outn_keep - outp_keep)/2*1e3
 let residue_reject_mv = (outp_reject - outn_reject)/2*1e3
 let decisions_right = (keep_first gt 0.5) * (keep_second lt 0.5)

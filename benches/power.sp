@@ -1,5 +1,5 @@
 Hescap power over the first conversion after reset
-.param clock_hz=100k reset_release=6u conversions=1 switch_at=99
+.param clock_hz=100k reset_release=2u first_precharge=1u conversions=1 switch_at=99
 .param vref_first=1 vref_second=1 stray_first=10 stray_second=10
 .param p0=463.55 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0
 vcondition condition 0 0

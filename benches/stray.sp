@@ -1,5 +1,5 @@
 Hescap code shift from no stray to 20 pF on each sensor terminal
-.param clock_hz=100k reset_release=6u conversions=2 switch_at=1
+.param clock_hz=100k reset_release=2u first_precharge=1u conversions=2 switch_at=1
 .param vref_first=1 vref_second=1 stray_first=0 stray_second=20
 
 * n + 0.45 units under both strays, where an upward shift above 1.05 LSB moves the code by 2. A

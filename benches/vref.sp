@@ -1,5 +1,5 @@
 Hescap code shift between VREF of 0.9 V and 1.1 V
-.param clock_hz=100k reset_release=6u conversions=2 switch_at=1
+.param clock_hz=100k reset_release=2u first_precharge=1u conversions=2 switch_at=1
 .param vref_first=0.9 vref_second=1.1 stray_first=10 stray_second=10
 
 * n + 0.45 units under both references, where an upward shift above 1.05 LSB moves the code by 2. A

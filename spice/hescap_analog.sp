@@ -7,6 +7,11 @@
 xbias AVDD VSS IOTA ICMP bias_cgm
 xfilter VREF VREFF VREFC TRK_H TRK_HB PRESET_H VSS vref_filter
 
+* Hold VG at the filter's reference node while RST_N is low. The OTA alone charges VG's 36 pF with
+* about its reference current, leaves it 80 mV short at ss_cold, and the preset stores that state
+* in the CMFB. Two 0.5 um fingers as in the reset switch, about 2.5 kOhm at ss_cold.
+xvg_preset VG PRESET_H VREFC VSS sg13_hv_nmos w=1u l=0.45u ng=2
+
 * charge amplifier, PH of the CMFB is the reset phase
 xamp AVDD VSS VG VREFF VREFC OUTP OUTN IOTA RS_H RS_HB PRESET_H PRESETB_H charge_amp
 

@@ -35,9 +35,10 @@ cref vref 0 100p
 * Clock and reset edges take 100 ps, as from a standard-cell buffer. A slow edge lets the step
 * grow before the phase generator switches, and the Newton iterate over the whole cascade then
 * leaves the range where the MOS model is defined (it returns NaN and the run stops).
-vclk clk_source 0 pulse(0 {dvdd} 0 100p 100p {0.5/clock_hz - 100p} {1/clock_hz})
+* CLK stays low through the reset and first rises at t_first, one precharge after the release.
+.param t_first={reset_release + first_precharge}
+vclk clk_source 0 pulse(0 {dvdd} {t_first} 100p 100p {0.5/clock_hz - 100p} {1/clock_hz})
 rclk clk_source clk 1k
-* RST_N rises after the last CLK fall before the first conversion, so that no strobe runs before it
 vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 100p} {dvdd})
 rrst rst_source rst_n 1k
 vstart start_source 0 pwl(0 0 200n {dvdd})

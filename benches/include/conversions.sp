@@ -5,7 +5,7 @@
 * Test points in fine units, one a conversion. Each point takes over 0.2 period after the last
 * strobe of the conversion before, with EXC at VSS, and the condition switches in the same way
 * before conversion switch_at, counted from 0.
-.param period={1/clock_hz} t_first={ceil(reset_release*clock_hz)/clock_hz}
+.param period={1/clock_hz}
 .param t0={t_first + 9.7*period} t1={t0 + 11*period} t2={t1 + 11*period} t3={t2 + 11*period}
 + t4={t3 + 11*period} t5={t4 + 11*period} t_switch={t0 + 11*period*(switch_at - 1)}
 .csparam t_end={t_first + (11*(conversions - 1) + 10.6)*period}
