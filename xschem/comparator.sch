@@ -36,18 +36,18 @@ C {devices/lab_pin.sym} 740 30 0 1 {name=l3_D lab=AN}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l3_G lab=INN}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l3_S lab=TAIL}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l3_B lab=TAIL}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RL1 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=2 m=1}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RL1 w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l4_P lab=AP}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l4_M lab=VSS}
 T {resistor loads, about 140 kOhm, hold AP and AN near 0.4 V, so the input pair stays saturated down to a 0.6 V input at ff_hot; gain 3.8 to 5.8} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RL2 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=2 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RL2 w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l5_P lab=AN}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l5_M lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=CA1 model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=CA1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l6_c0 lab=AP}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l6_c1 lab=VSS}
 T {165 fF each take the charge that the latch kicks back at its reset, which would pull AP below VSS} 1420 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=CA2 model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=CA2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -30 0 0 {name=l7_c0 lab=AN}
 C {devices/lab_pin.sym} 1680 30 0 0 {name=l7_c1 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP_STB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -93,34 +93,34 @@ C {devices/lab_pin.sym} 1660 200 0 0 {name=l15_G lab=CKN}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l15_S lab=AVDD}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l15_B lab=AVDD}
 T {latch tail, on while the strobe is high} 1660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MA1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MA1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l16_D lab=P1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l16_G lab=AP}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l16_S lab=LT}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l16_B lab=AVDD}
 T {latch inputs 4 um2, their offset divided by the preamplifier gain} -20 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 400 0 0 {name=MA2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 400 0 0 {name=MA2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 430 0 1 {name=l17_D lab=P2}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l17_G lab=AN}
 C {devices/lab_pin.sym} 260 370 0 1 {name=l17_S lab=LT}
 C {devices/lab_pin.sym} 260 400 0 1 {name=l17_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=MC1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=MC1 l=0.8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 430 0 1 {name=l18_D lab=OA}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l18_G lab=OB}
 C {devices/lab_pin.sym} 500 370 0 1 {name=l18_S lab=P1}
 C {devices/lab_pin.sym} 500 400 0 1 {name=l18_B lab=AVDD}
 T {regenerative pair} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 400 0 0 {name=MC2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 400 0 0 {name=MC2 l=0.8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l19_D lab=OB}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l19_G lab=OA}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l19_S lab=P2}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l19_B lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 400 0 0 {name=MX1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 400 0 0 {name=MX1 l=0.9u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 370 0 1 {name=l20_D lab=OA}
 C {devices/lab_pin.sym} 940 400 0 0 {name=l20_G lab=OB}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l20_S lab=VSS}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l20_B lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MX2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MX2 l=0.9u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l21_D lab=OB}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l21_G lab=OA}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l21_S lab=VSS}
@@ -249,3 +249,14 @@ C {devices/lab_pin.sym} 240 1230 0 0 {name=l49_c1 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 480 1200 0 0 {name=CW_NRDY model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 480 1170 0 0 {name=l50_c0 lab=NRDY}
 C {devices/lab_pin.sym} 480 1230 0 0 {name=l50_c1 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNSH l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l51_D lab=SN}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l51_G lab=RN}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l51_S lab=VSS}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l51_B lab=VSS}
+T {weak cross-coupled pull-downs hold the low side of SN and RN while the latch is reset; long, so that MNS and MNR flip them at once} -20 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1400 0 0 {name=MNRH l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1370 0 1 {name=l52_D lab=RN}
+C {devices/lab_pin.sym} 220 1400 0 0 {name=l52_G lab=SN}
+C {devices/lab_pin.sym} 260 1430 0 1 {name=l52_S lab=VSS}
+C {devices/lab_pin.sym} 260 1400 0 1 {name=l52_B lab=VSS}
