@@ -9,13 +9,15 @@ CELLS := ota_fc bias_cgm vref_filter comparator level_shifter phase_gen \
          reset_switch exc_driver bit_driver fine_array coarse_array
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SAR_VVP := $(BUILD)/sar/hescap_sar.vvp
+LAYOUTS := $(BUILD)/layout/fine_array.gds
 
 # Keep each xschem run's undo buffer in memory, so that parallel runs do not clash
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists sar test clean
+.PHONY: all netlists sar layout test clean
 
-all: netlists sar
+all: netlists sar layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +31,16 @@ sar: $(SAR_VVP)
 $(SAR_VVP): rtl/hescap_sar.sv sim/hescap_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s hescap_sar_cosim $^
+
+layout: $(LAYOUTS)
+
+# Remove the old GDS first, since Magic leaves a script that stops on an error without a failed status
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	LAYOUT_GDS=$@ $(MAGIC) $< </dev/null >$(@D)/$*.log 2>&1 || true
+	@grep -E '^(placed|wrote) ' $(@D)/$*.log || true
+	@test -s $@ || { tail -20 $(@D)/$*.log; false; }
 
 test: all
 	python3 -m pytest -q tests

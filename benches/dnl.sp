@@ -21,6 +21,8 @@ foreach k 0 1 2 3 4 5 6
   ac lin 1 1meg 1meg
   let bit_cap = abs(imag(i(vvg)))/(2*pi*1e6)
   set cap$k = "$&bit_cap"
+  let c_ff_bit$k = bit_cap*1e15
+  print c_ff_bit$k
   alter vb$k acmag=0
 end
 
