@@ -6,7 +6,7 @@ These notes record why Hescap differs from the circuit it carries to SG13G2, how
 Unit capacitor and CF
 ---------------------
 
-The unit is a cap_cmim of 2.53 µm by 2.53 µm. With the kit's 1.5 fF/µm² and 40 aF/µm it is 10.0 fF, and the ``dnl`` bench measures 10.056 fF at tt, 11.019 fF at ss_cold and 9.093 fF at ff_hot on the schematic with its estimated wire loads. The kit's mismatch model gives σ(ΔC/C) = 1 % µm/√A for one capacitor, so σ is 0.40 % for the unit. The mid-scale step of the fine array sets code 64 against codes 0 to 63, and its DNL at 3σ is 3·√127·σ = 0.134 LSB against the 0.5 LSB limit (paper, Section 3.1, equations 16 to 19). Matching alone would allow a unit of 0.46 µm², so the 10 fF resolution sets the size. The ``dnl`` bench, 30 mismatch samples at tt, gives a σ of 0.041 LSB, which agrees with the 0.045 LSB that the kit's model predicts.
+The unit is a cap_cmim of 2.53 µm by 2.53 µm. With the kit's 1.5 fF/µm² and 40 aF/µm it is 10.0 fF, and the ``dnl`` bench measures 10.359 fF at tt, 11.317 fF at ss_cold and 9.401 fF at ff_hot on the extracted fine array, wiring included (10.056, 11.019 and 9.093 fF on the schematic with its former estimated wire loads). The kit's mismatch model gives σ(ΔC/C) = 1 % µm/√A for one capacitor, so σ is 0.40 % for the unit. The mid-scale step of the fine array sets code 64 against codes 0 to 63, and its DNL at 3σ is 3·√127·σ = 0.134 LSB against the 0.5 LSB limit (paper, Section 3.1, equations 16 to 19). Matching alone would allow a unit of 0.46 µm², so the 10 fF resolution sets the size. The ``dnl`` bench, 30 mismatch samples at tt on the extracted array, gives a σ of 0.042 LSB, which agrees with the 0.045 LSB that the kit's model predicts.
 
 CF is 16 units (160 fF). The residue of half an LSB at the lowest VREF of 0.9 V is ΔVo,min = 0.9 V · 5 fF / 160 fF · T/(1 + T) = 25.5 mV at OUTP, where T = (A/2)·CF/(C_VG + CF) is the loop gain of the charge amplifier with only OUTP fed back. With 40 pF on VG and 74 dB of differential gain, T is 10. The condition ΔVo,min > Verr (paper, Section 2.2) holds with a combined offset and injection Verr of at most 17 mV. The ``margin`` bench measures this through the real phase sequence at VREF 0.9 V with 20 pF of stray, over 30 mismatch samples at tt (figures in the results table of the README).
 
@@ -21,7 +21,7 @@ Changes from the original design
      - Evidence so far
    * - MIM capacitors (cap_cmim) in place of PIP
      - SG13G2 offers MIM with a mismatch model and a 1.5 fF/µm² density.
-     - ``dnl`` and ``range`` on the schematic; the drawn array is still to come.
+     - ``dnl`` and ``fine_dnl`` on the drawn and extracted fine array, and ``range`` with it at every corner (see the layout of the fine array).
    * - Fully differential folded-cascode OTA in place of the single-ended Miller op-amp
      - The comparator sees OUTP against OUTN, and the switched-capacitor CMFB holds their mean at VREFF, so VREF drops out of the decision.
      - ``stability`` takes its AC operating point from the settled transient (within 0.2 mV) and prints 79.8 to 81.4 dB of DC gain and phase margins of 83.2° and more over the three corners.
@@ -31,6 +31,174 @@ Changes from the original design
    * - 2.7 to 3.6 V supply
      - The macro runs from the battery rail on sg13_hv devices, with 1.2 V logic.
      - Block benches at ss_cold (2.7 V) and ff_hot (3.6 V).
+
+Layout of the fine array
+------------------------
+
+``layout/fine_array.tcl`` draws the fine array in Magic, and ``make layout`` (part of ``make all``) writes it to ``build/layout/fine_array.gds``. Each unit is the kit's own cap_cmim cell from its device generator, a 2.53 µm square MIM on a 3.73 µm Metal5 bottom plate, and the units are placed on a 4.0 µm pitch. The core holds 128 sites in two halves of 8 columns by 8 rows, mirrored about a central channel 7 µm wide. The whole array measures 3,392 µm².
+
+.. figure:: fine_array.png
+
+   The drawn fine array (``python3 layout/fine_array_png.py`` after ``make layout``): the dummy ring, the two halves, the VG spine and bit lines in the channel, and the Metal3 tracks along the rows.
+
+Each unit drops its bottom plate through a Via4 and Via3 stack at its outer edge onto a Metal3 track of its bit, which runs along the row into the channel. There the tracks meet seven Metal2 lines, B6 to B0 from left to right, which leave the array at its bottom edge, where the ports are labelled. The top plates are strapped along each row on TopMetal1 and join a VG spine in the middle of the channel, which leaves the array at its top edge. Because any coupling from VG to a bit line adds to that bit's weight, the bottom-plate wiring is kept out of sight of VG:
+
+- A Metal4 shield on VSS covers the whole channel between the bit lines and the straps and spine, and reaches 1 µm under the inner plates.
+- A 0.4 µm Metal4 strip on VSS lies under every gap between two plates, where the straps would otherwise see the tracks.
+- The tracks keep 0.18 µm or more outside the shadow of the straps.
+- Each inner column has a 1.5 µm Metal5 plate on VSS beside it in the channel, 0.27 µm away, so that its plate edge has the same neighbour as every other unit.
+
+A ring of 52 dummy units surrounds both halves, with their plates joined on Metal5 and TopMetal1 and tied to VSS. The ring's columns stand 4.8 µm from the outer core columns, so that the straps cover the outer plate edge of column 0 as they do between any two units and still clear the dummies' TopMetal1 by 1.64 µm. The 128th core site (the spare) holds one more dummy tied to the ring, so the schematic lists 53 dummies (CD[52:0]).
+
+Each quadrant holds the same map of bits, mirrored about the channel and about the line between rows 3 and 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quadrant row
+     - Columns 0 (outer) to 7 (channel)
+   * - outer
+     - 6 5 6 4 6 5 6 3
+   * - second
+     - 5 6 4 6 5 6 3 6
+   * - third
+     - 6 4 6 5 6 2 6 5
+   * - inner
+     - S 6 5 6 4 6 5 6
+
+The four S sites at column 0 of rows 3 and 4 are given point-symmetrically: bit 1 at the top left and the bottom right, bit 0 at the top right and the spare at the bottom left. Bits 2 to 6 then have their centroid exactly at the centre of the array, and so do bit 1 and the pair of bit 0 and the spare. The mid-scale step sets bit 6 against bits 0 to 5 plus one unit, and with the spare as that unit both sides have their centroid at the centre, so a linear gradient in either direction adds the same capacitance to both and cancels. Bits 0 and 1 share a track position in rows 3 and 4, so bit 1's line must lie left of bit 0's.
+
+Extracted wiring
+~~~~~~~~~~~~~~~~
+
+``signoff extract signoff/hescap.toml fine_array`` writes ``build/extracted/fine_array.spice``, and ``python3 -m hescap.wiring`` reads its couplings. Magic extracts the wiring once, at no corner, so the couplings below hold at every corner, and only the MIM follows the corner. The capacitance of each bit to VG is from ``signoff sim signoff/fine_array.toml fine_dnl --corner tt --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Units
+     - Capacitance to VG at tt
+     - Wiring to VG
+     - Wiring to VG a unit
+   * - B0
+     - 1
+     - 10.362 fF
+     - 0.355 fF
+     - 0.355 fF
+   * - B1
+     - 2
+     - 20.686 fF
+     - 0.674 fF
+     - 0.337 fF
+   * - B2
+     - 4
+     - 41.475 fF
+     - 1.450 fF
+     - 0.363 fF
+   * - B3
+     - 8
+     - 82.838 fF
+     - 2.789 fF
+     - 0.349 fF
+   * - B4
+     - 16
+     - 165.77 fF
+     - 5.670 fF
+     - 0.354 fF
+   * - B5
+     - 32
+     - 331.55 fF
+     - 11.355 fF
+     - 0.355 fF
+   * - B6
+     - 64
+     - 662.95 fF
+     - 22.556 fF
+     - 0.352 fF
+
+Over the 127 units the wiring gives, a unit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - A unit
+     - A coarse segment of 116 units
+   * - Top to bottom plate
+     - 0.3531 fF
+     - 40.96 fF
+   * - Bottom plate to VSS
+     - 1.337 fF
+     - 155.1 fF
+   * - Bottom plate to the other bit lines
+     - 5.170 fF
+     - 599.7 fF
+   * - Top plate to VSS
+     - 0.2329 fF
+     - 27.02 fF (189.1 fF over 812 units)
+
+About 0.15 fF of the top-to-bottom coupling comes with the kit's unit cell itself, from its TopMetal1 contact over its own plate edge (an extraction of the generator's unit alone gives 0.154 fF), and the rest from the straps over the plate edges. The coupling between bit lines comes from tracks that pass under other bits' plates. The drivers see it as load, since they hold the other lines. The unit at each corner, wiring included, is 10.359 fF at tt, 11.317 fF at ss_cold and 9.401 fF at ff_hot.
+
+The coarse array is still a schematic, and each of its segments carries the fine unit's top-to-bottom coupling, bottom-plate wiring to VSS and top-plate wiring to VSS, times 116, so that the coarse step stays 116 extracted fine units. Each of these loads is divided by cap_cpara in the schematic, which the kit's cparasitic multiplies back in, because the extracted fine array keeps one wiring value at every corner (see the design failures).
+
+Figures on the extracted array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/fine_array.toml`` passes: no DRC error in the kit's decks, LVS matched (180 devices and 9 ports), the fine_array_dnl row met, and both faults caught. The locked row has no corners, so the sign-off runs its 30 samples at tt alone. The other two corners were run with ``signoff sim signoff/fine_array.toml fine_dnl --corner C``. ``signoff sim signoff/hescap.toml dnl --corner C`` gives the same figures, since it simulates the same extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL at 3σ (30 samples)
+     - Worst sample
+     - σ
+     - No mismatch
+   * - tt
+     - −0.121 to +0.132 LSB
+     - +0.108 LSB
+     - 0.042 LSB
+     - −0.009 LSB
+   * - ss_cold
+     - −0.121 to +0.133 LSB
+     - +0.109 LSB
+     - 0.042 LSB
+     - −0.008 LSB
+   * - ff_hot
+     - −0.122 to +0.130 LSB
+     - +0.107 LSB
+     - 0.042 LSB
+     - −0.010 LSB
+
+``signoff sim signoff/hescap.toml range --corner C -j 1`` ran the fine_overlap row with the extracted fine array, the coarse array with its new loads and the drivers as transistors. The worst value of all 90 is 1.10201, against 1.1019 on the schematic with the former estimated loads, and without mismatch the ratio is 1.10347 at tt and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst of 30 samples
+     - Mean − 3σ
+     - Mean
+   * - tt
+     - 1.10202 (sample 7)
+     - 1.10152
+     - 1.10284
+   * - ss_cold
+     - 1.10201 (sample 7)
+     - 1.10151
+     - 1.10284
+   * - ff_hot
+     - 1.10202 (sample 7)
+     - 1.10152
+     - 1.10285
+
+The ``margin`` bench reads bit 0 and its coupling capacitor by their schematic names (xc0 and xcc0), which the extracted netlist does not hold, so it stops with an error until it reads them from the extracted netlist. There bit 0's unit is X129 and its coupling to VG is Cw6 (``@c.xfront.xpca.xfine.x129.c1[capacitance]`` and ``@c.xfront.xpca.xfine.cw6[capacitance]``). Magic numbers the devices and capacitors in the order of its extraction, so any change of the layout may renumber them.
+
+Faults
+~~~~~~
+
+``tests/faults/fine_line_order.patch`` draws the bit lines in the reverse order. The tracks of bits 0 and 1 in rows 3 and 4 then overlap, B0 and B1 are shorted, and the lvs check catches it. ``tests/faults/fine_msb_extra_unit.patch`` gives the schematic's bit 6 a 65th unit. Since every bench now simulates the drawn array, that slip no longer moves ``dnl`` (−0.0088 LSB with and without it at tt). The lvs check of the fine array catches it, so the fault is declared there, in ``signoff/fine_array.toml``.
 
 Design failures
 ---------------
@@ -64,6 +232,9 @@ Each failure is kept with its cause and its fix.
 #. The bit drivers' dynamic nodes (PULL of a trial bit sits between two off PMOS) stopped that operating point at ss_cold, and 1 TΩ to each such node did not help. The bench drives the plates from VREF and VSS through 1 kΩ instead, whose noise stands in for the drivers'. At tt the drivers gave 7 % of the reset term's power and the resistors give 8 %.
 #. The ``convert`` run at ss_cold stopped with "timestep too small" at 155.157 µs in its second conversion, 157 ns after the CLK fall, where C of the phase generator falls and starts the reset phase through RS, its level shifter and the OTA's own phase generator. C came from one minimum inverter on the RC ramp of D2, which rises at about 4 mV/ns at ss_cold, so its edge took 16 ns (90 to 10 %) and the step grew to 2.8 ns on it. The next trial step of 5.6 ns held the whole cascade. In that solve the Newton iterate of X in the level shifter ran to 170 V, and then the OTA's phase nodes (PHOD, PC2, PHCB, PHCM, PHEM) went round a cycle of eight iterations between −10 V and +28 V until the solve gave up after 100 iterations. ngspice cut the step to 0.7 ns and started again from that iterate, which reached 10⁶ V within five iterations, and PSP103 took the logarithm of −1.0 in MB5 of the OTA. The iterates were read with a library preloaded into ngspice that wraps the OSDI eval function and writes the solution vector seen by one instance. Over the same ss_cold run it found the same failed solve at the RS edge of the first and fifth periods (15.16 µs and 55.16 µs), where the cut step happened to converge. Two minimum inverters now follow the inverter on each RC node, so that B, C and D switch in under 0.5 ns and the step is already short when the cascade starts. The delays of ``phase_gen`` move by 2.4 ns at most. With them the trace of a copy of that run finds no failed solve at any internal edge, and ``signoff sim signoff/hescap.toml convert --corner ss_cold`` runs to the end with 0.05 LSB (code 812 for 811.95 and 812.05 units), as do tt and ff_hot.
 #. The whole-circuit runs spent part of their Newton iterations on the bench. The bench capacitors (``bench_capacitor``, ``bench_stray``) were ideal capacitors behind behavioural voltage sources, and the reference came from a voltage source behind 100 Ω, so each of them put a branch current into every solve. In quiet evaluate at ss_cold those currents moved by about 2 pA between iterations, against the abstol of 1 pA, and about 380 solves of a ``convert`` run went to 100 iterations and cut the step. Each bench capacitor now sits on a node that a behavioural current into 1 Ω holds at its set voltage, and its current, read as that node's offset, is mirrored into the other pin. The reference is the same source in its Norton form, a current of the board voltage over 100 Ω into 100 Ω. Both are the same circuit to the converter. For the first 30 µs of the ss_cold ``vref`` deck the iterations fell from 36,133 to 31,856 and the analysis time from 193 s to 166 s (two runs at a time, direct ngspice runs), and ``signoff sim signoff/hescap.toml power --corner tt`` took 274 s of analysis (three runs at a time) against 5.4 minutes in the last CI run (eight at a time), with 0.2564 mW against 0.256 mW. The same change to the clock and reset sources behind 1 kΩ and to the fine unit meter's amplifier saved nothing (31,895 iterations).
+
+#. The first drawn fine array gave its units 0.29 to 0.47 fF of coupling from VG to the bottom plate, and a mid-scale DNL of −0.035 LSB without mismatch. A probe extraction with each plate on a net of its own showed three causes. The straps could not cover the outer plate edge of column 0 (0.06 fF less), the inner column saw its strap over the open channel (0.06 fF more), and the tracks of bits 4 and 5 lay under the straps in the gaps between plates (0.18 and 0.23 fF in all). The ring columns now stand 4.8 µm out, the inner columns have a Metal5 neighbour on VSS, Metal4 strips on VSS cover the tracks in every gap, and the tracks lie outside the straps' shadow. The units now range from 0.31 to 0.37 fF, with the spread left in the outer rows (beside the ring's VSS straps) and beside the spare, and the DNL without mismatch is −0.009 LSB.
+#. With the extracted fine array, ``range`` at ss_cold missed fine_overlap in 27 of 30 samples (1.09859 worst). The coarse segments' estimated coupling was a kit cparasitic, which the wcs corner scales by 1.1, while the extracted fine wiring keeps one value at every corner, so each coarse step grew by 4.1 fF against 116 fine units. Each estimated load of the coarse array is now divided by cap_cpara, so that it follows the extraction. The worst sample at ss_cold is now 1.10201.
 
 Conversions on transistors
 --------------------------
@@ -165,6 +336,21 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
    * - ``range``
      - tt, no mismatch, signoff overhead included
      - 12.7 s (50 s with one trial bit a window)
+   * - ``dnl``, ``fine_dnl``
+     - 30 mismatch samples at one corner on the extracted array, signoff overhead included
+     - 7 to 9 s (0.015 s of analysis a sample)
+   * - ``signoff extract signoff/hescap.toml fine_array``
+     - extraction and LVS match of the drawn fine array
+     - 1.6 s
+   * - ``signoff run signoff/fine_array.toml``
+     - DRC, LVS, extraction, 30 ``fine_dnl`` samples at tt and both faults
+     - 19.5 s, and 2.5 s of system time (7.5 s of wall time)
+   * - ``make layout``
+     - Magic draws the fine array
+     - 0.4 s
+   * - ``range``
+     - 30 mismatch samples with the extracted fine array, ``-j 1``
+     - 391 s at tt, 620 s at ss_cold, 374 s at ff_hot
    * - ``stability``
      - tt, ss_cold, ff_hot
      - about 4 s each
