@@ -34,7 +34,7 @@ $(SAR_VVP): rtl/hescap_sar.sv sim/hescap_sar_cosim.sv
 
 layout: $(LAYOUTS)
 
-# Remove the old GDS first, since Magic leaves a script that stops on an error without a failed status
+# Magic exits with status 0 when its script stops on an error, so the old GDS is removed first and the new one must exist
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
