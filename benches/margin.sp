@@ -1,4 +1,4 @@
-Hescap residue margin at half an LSB through the real phase sequence
+Hescap residues at half an LSB through the real phase sequence
 .include include/bench_common.sp
 
 .param clock_hz=100k reset_release=2u first_precharge=1u t_switch=1 vref_first=0.9 vref_second=0.9
@@ -83,8 +83,27 @@ if units_read ne 464
   quit 1
 end
 
-* fine bit 0 and the half unit, two units in series
-let bit0_ff = (@c.xfront.xpca.xfine.xc0.c1[capacitance] + @c.xfront.xpca.xfine.xcc0.c1[capacitance])*1e15
+* sum fine bit 0 with its wiring to VG
+* The fine array is extracted, so the margin command lists bit 0's devices in fine_bit0.txt.
+let bit0_ff = 0
+let devices_read = 0
+fopen device_file fine_bit0.txt
+let length = 0
+while length >= 0
+  fread device $device_file length
+  let length = $length
+  if length > 0
+    let bit0_ff = bit0_ff + @{$device}[capacitance]*1e15
+    let devices_read = devices_read + 1
+  end
+end
+fclose $device_file
+if devices_read < 1
+  echo Error: fine_bit0.txt lists no device of bit 0
+  quit 1
+end
+
+* half unit, two units in series
 let half_upper = @c.xfront.xhalf1.c1[capacitance]
 let half_lower = @c.xfront.xhalf2.c1[capacitance]
 let half_ff = half_upper*half_lower/(half_upper + half_lower)*1e15
@@ -104,15 +123,8 @@ meas tran keep_second find v(keep) at=$&t_reject_read
 let residue_keep_mv = (outn_keep - outp_keep)/2*1e3
 let residue_reject_mv = (outp_reject - outn_reject)/2*1e3
 let decisions_right = (keep_first gt 0.5) * (keep_second lt 0.5)
-let smaller = residue_keep_mv
-if residue_reject_mv < residue_keep_mv
-  let smaller = residue_reject_mv
-end
-* A wrong decision counts as a negative margin whatever the residue
-let residue_margin_mv = smaller
-if decisions_right < 0.5
-  let residue_margin_mv = -abs(smaller)
-end
-print residue_keep_mv residue_reject_mv decisions_right residue_margin_mv
+let cm_keep = (outp_keep + outn_keep)/2
+let cm_reject = (outp_reject + outn_reject)/2
+print residue_keep_mv residue_reject_mv decisions_right cm_keep cm_reject
 .endc
 .end
