@@ -43,11 +43,15 @@ def code_shift(folder, conversions):
     print(f"code_shift_lsb = {shift:.4f}")
 
 
-def code(folder, conversions):
-    """The code of every conversion, for a bench that converts a given sensor."""
-    for run in conversions_module.read_run(folder, conversions):
-        print(f"done at {run['done_us']:8.2f} us: coarse {run['coarse']}, fine {run['fine']}")
+def sensor_code(folder, conversions):
+    """The code of every conversion of a given sensor, whose capacitance in fine units the run writes as its condition."""
+    runs = conversions_module.read_run(folder, conversions)
+    errors = measure.code_errors([run["code"] for run in runs], [run["condition"] for run in runs], 1.0)
+    for run, error in zip(runs, errors):
+        print(f"done at {run['done_us']:8.2f} us: coarse {run['coarse']}, fine {run['fine']}, "
+              f"sensor {run['condition']:.2f} units, error {error:+.3f} LSB")
         print(f"code = {run['code']}")
+    print(f"code_error_lsb = {abs(measure.worst_magnitude(errors, 'code errors')):.4f}")
 
 
 def fine_overlap(folder):
@@ -69,7 +73,7 @@ def fine_overlap(folder):
     print(f"fine_fs_ratio = {measure.fine_fs_ratio(bits, segments):.5f}")
 
 
-FIGURES = {"code_error": code_error, "code_shift": code_shift, "code": code}
+FIGURES = {"code_error": code_error, "code_shift": code_shift, "sensor_code": sensor_code}
 
 
 def main(argv=None):

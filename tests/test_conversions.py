@@ -61,6 +61,16 @@ def test_past_the_span_full_scale_is_right(tmp_path, capsys):
     assert "code_error_lsb = 0.0000" in capsys.readouterr().out
 
 
+def test_sensor_code_against_its_capacitance(tmp_path, capsys):
+    write_run(tmp_path, [(0, 379, 378.62)])
+    post.sensor_code(tmp_path, 1)
+    out = capsys.readouterr().out
+    assert "code = 379" in out and "code_error_lsb = 0.3800" in out
+    write_run(tmp_path, [(0, 377, 378.62)])
+    post.sensor_code(tmp_path, 1)
+    assert "code_error_lsb = 1.6200" in capsys.readouterr().out
+
+
 def test_a_wrapped_code_fails_the_row(tmp_path, capsys):
     write_run(tmp_path, [(950, 10, 0)])
     post.code_error(tmp_path, 1)

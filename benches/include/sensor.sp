@@ -1,9 +1,11 @@
 * Bench pressure sensor and bench capacitances
 
 * C = Co(T) + (S*P + NL)(T), 0.5 pF + 1.25 pF/bar over 0 to 6 bar with a +2.5% FS bow
+.param sensor_base=0.5p sensor_base_tc=-59e-6 sensor_pressure_tc=-222e-6
+.func sensor_pressure_part(p) {1.25p*p + 0.025*7.5p*4*(p/6)*(1 - p/6)}
 .subckt pressure_sensor exc vg vss pressure=3 stray=10p
-cbase exc vg 0.5p tc1=-59e-6
-cpressure exc vg {1.25p*pressure + 0.025*7.5p*4*(pressure/6)*(1 - pressure/6)} tc1=-222e-6
+cbase exc vg {sensor_base} tc1={sensor_base_tc}
+cpressure exc vg {sensor_pressure_part(pressure)} tc1={sensor_pressure_tc}
 rleak exc vg 100g
 cstray_exc exc vss {stray}
 cstray_vg vg vss {stray}
