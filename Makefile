@@ -15,7 +15,7 @@ LAYOUTS := $(BUILD)/layout/fine_array.gds
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists sar layout test clean
+.PHONY: all netlists sar layout test crossings clean
 
 all: netlists sar layout
 
@@ -44,6 +44,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 test: all
 	python3 -m pytest -q tests
+
+# Block benches at the crossed corners, outside CI
+crossings: all
+	python3 -m hescap.crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -235,15 +235,118 @@ Each failure is kept with its cause and its fix.
 
 #. The first drawn fine array gave its units 0.29 to 0.47 fF of coupling from VG to the bottom plate, and a mid-scale DNL of −0.035 LSB without mismatch. A probe extraction with each plate on a net of its own showed three causes. The straps could not cover the outer plate edge of column 0 (0.06 fF less), the inner column saw its strap over the open channel (0.06 fF more), and the tracks of bits 4 and 5 lay under the straps in the gaps between plates (0.18 and 0.23 fF in all). The ring columns now stand 4.8 µm out, the inner columns have a Metal5 neighbour on VSS, Metal4 strips on VSS cover the tracks in every gap, and the tracks lie outside the straps' shadow. The units now range from 0.31 to 0.37 fF, with the spread left in the outer rows (beside the ring's VSS straps) and beside the spare, and the DNL without mismatch is −0.009 LSB.
 #. With the extracted fine array, ``range`` at ss_cold missed fine_overlap in 27 of 30 samples (1.09859 worst). The coarse segments' estimated coupling was a kit cparasitic, which the wcs corner scales by 1.1, while the extracted fine wiring keeps one value at every corner, so each coarse step grew by 4.1 fF against 116 fine units. Each estimated load of the coarse array is now divided by cap_cpara, so that it follows the extraction. The worst sample at ss_cold is now 1.10201.
+#. The first trials after reset decided wrong at ss_cold. While RST_N was low the OTA alone charged VG's 36 pF with about its reference current, so VG stood at 0.817 V against VREFF at 0.897 V when RST_N rose at 6 µs, and the CMFB preset stored that state. The output common mode was 37 mV under VREFF at the first strobe and 9.5 mV at the second, and ``margin`` at ss_cold without mismatch gave a keep residue of −14.9 mV, a wrong decision. A switch of two 0.5 µm hv NMOS fingers (``xvg_preset`` in ``hescap_analog``) now holds VG at VREFC, the filter's reference node, while RST_N is low, as the filter itself is bypassed. At ss_cold VG, VREFF, OUTP and OUTN then stand within 0.5 mV of one another 1.5 µs after the supply ramp, the common mode is 1.6 mV over VREFF after the release, −0.1 mV at the first strobe and −2.1 mV at the second (direct ngspice run of the ``margin`` deck at ss_cold with its waveforms written). ``margin`` without mismatch now gives 25.8 mV at ss_cold and 26.4 mV at ff_hot (``signoff sim signoff/hescap.toml margin --corner C --samples 0``), and both are rows of the project's own configuration.
+#. Once VG was held through the reset, the run-up of every whole-circuit and ``margin`` bench was shortened. RST_N now rises at 2 µs, 1.8 µs after the 200 ns supply ramp, and CLK stays low until its first rise at 3 µs, one microsecond of precharge after the release, in place of a release at 6 µs and a first rise at 10 µs with CLK running through the reset.
+#. The comparator's trip point had σ = 3.9 mV at tt and 4.8 mV at ff_hot in OUTN − OUTP over 30 samples, so |mean| + 3σ was 12 to 15 mV against the plan's 10 mV. The latch dominated: its cross-coupled pairs of 0.4 and 0.45 µm² have σ(ΔVt) of 10 and 15 mV, which reached the input through a preamplifier gain of 4.6. The preamplifier's loads are now 600 µm of rppd (about 280 kΩ) in place of 300 µm, so its gain is 9.2 at tt, 11.6 at ss_cold and 7.5 at ff_hot with its outputs near 0.8 V, and the latch's pairs are four times larger (2 µm by 0.8 and 0.9 µm) with its input pair twice as wide. Over 30 samples σ is now 1.45, 1.22 and 1.81 mV at tt, ss_cold and ff_hot, and |mean| + 3σ at most 5.5 mV, of which the preamplifier's input pair gives about 1.07 mV of σ and the latch about 1 mV. The larger latch kicked AP and AN to −0.32 V at its reset, so their capacitors went from 165 to 294 fF, which holds them within 0.27 V of VSS at every corner. The decision takes 1.8 ns at tt and 4.0 ns at most at ss_cold.
+#. KEEP floated while the strobe was low, since both of the latch's pull-downs on SN and RN were off, and it sagged from 1.08 V to 0.84 V within 2.5 µs at ff, 2.7 V, 85 C. Two long minimum lv NMOS, cross-coupled from SN and RN to VSS, now hold the low side, and ``comparator`` reads KEEP unchanged from the end of each strobe to the next at every corner.
+#. The comparator bench's trip-point search spanned ±3.94 mV and so printed a larger offset as the end of its reach. It now searches ten steps from 32 mV, so that it reaches ±63.9 mV, and stops with an error where a search ends at its reach. Three ways of making the halving step each stopped some mismatch samples with "timestep too small" at a strobe edge: a behavioural source that computed the step from time, one PWL source repeating the steps, and a behavioural current that cleared the search capacitor before each search. The windows are now ten pulse sources in series, one a step, and a search starts where the last one ended. Even so the strobe edges of some searches converged only with a 5 ns step (at ff_hot the nominal run stopped at 137.5 µs with a 10 ns or 20 ns step), so the bench runs with a 5 ns step.
+
 
 Conversions on transistors
 --------------------------
 
 In the ``signoff run signoff/hescap.toml`` of the latest CI run (schematic, gear, reltol 1e-4, trtol 0.5) every whole-circuit conversion ran to the end at all three corners. ``convert`` converted 812.05 units, in the first conversion after RST_N, to 812, an error of 0.05 LSB, and ``convert_200k`` converted 811.95 units to 812. ``stray`` and ``vref`` converted 812.45 units to 812 under both of their conditions, a shift of 0 LSB. In earlier runs, when ``convert`` still converted 811.95 and 812.05 units, its ss_cold run stopped with "timestep too small" at 155 µs, in its second conversion, until the phase generator's RC stages were sharpened (see the design failures). ``power`` gave 0.256 mW at tt, and ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
 
-``margin`` places its sensor on the converter's own threshold between codes 464 and 465 before the trials, so that the split of the two residues holds only the offset, common-mode error and injection that the row is about. The array's mismatch is judged by ``dnl`` and ``range``. An operating point at zero supply sets up the instances, and the bench then reads, in the same run and so in the same mismatch sample, CREF(464) as the 464 units of coarse segments S0 to S3 with their coupling capacitors to VG, C(bit 0) as fine bit 0 with its coupling, and the half unit as the series value of its two units. The sensor is set to CREF(464) + ½ C(bit 0) − C(half unit) and printed as ``csens_ff``. ngspice's ``@`` syntax cannot read the coarse units, whose instance names carry bus indices, so the bench writes them with ``show`` to a file in its run folder and reads them back with ``fopen`` and ``fread``. It stops with an error if it finds fewer than 464. The switch that clears the middle node of the half unit is not counted, so its effect on the half unit stays in the figure. Once the fine array is extracted, the bench must read bit 0 and its wiring from the extracted netlist.
+Residue margin
+--------------
 
-``signoff sim signoff/hescap.toml margin --corner tt --out build/signoff/margin30`` ran the 30 samples, and every decision was right. The residue margin is 8.8 mV at 3σ, with a mean of 21.6 mV and a σ of 4.3 mV. The worst sample (sample 20) gives 12.0 mV. The split of the two residues has a mean of −4.3 mV and a σ of 3.5 mV, against a σ of about 13 mV when the sensor was 464 units of the probe copy in the unit meter (−7.6 mV at 3σ, with one wrong decision). Without mismatch (``--samples 0``) the margin is 24.7 mV. In samples 7, 4, 20 and 6 the sensor now sits −5.04, −3.68, +4.16 and −1.67 fF from the former 464 probe units, which is the placement error that ``show`` had found in reruns of the CI run's samples (+0.50, +0.37, −0.42 and +0.17 of bit 0, with the same seeds). Their splits are now +0.9, +0.3, −11.2 and −8.8 mV, against the +0.6, +0.5, −14.4 and −8.0 mV that were left after that error was taken out of the earlier figures. The 30 runs took 62 to 82 s each, four at a time, and 37 minutes of CPU in all. In the ``signoff run`` of CI, after the phase generator's RC stages were sharpened, the margin is 8.7 mV at 3σ, the worst sample gives 12.0 mV, and every decision is right.
+``margin`` is a command bench (``python3 -m hescap.margin``) that runs two decks in its run folder, both through the netlist that ``signoff`` gives it, so that the extracted fine array is used and the mismatch sample is the same in both. The first, ``benches/margin.sp``, runs the front end with the trial code from the bench at VREF 0.9 V and 20 pF of stray on each sensor terminal. Its sensor is placed on the converter's own threshold between codes 464 and 465 before the trials, so that the split of the two residues holds only the offset, common-mode error and injection that the row is about. The array's mismatch is judged by ``dnl`` and ``range``. An operating point at zero supply sets up the instances, and the deck then reads CREF(464) as the 464 units of coarse segments S0 to S3 with their coupling capacitors to VG, C(bit 0) as the unit and wiring capacitors between VG and B0, and the half unit as the series value of its two units. The sensor is set to CREF(464) + ½ C(bit 0) − C(half unit). Bit 0's devices are found in the extracted netlist by their nets, and the command lists them for the deck in ``fine_bit0.txt``. The residues (OUTN − OUTP)/2 are read 20 ns before each strobe, with the decisions after it and the common mode of OUTP and OUTN.
+
+The second deck, ``benches/comparator_trip.sp``, searches the trip point of the comparator cell at each of those two common modes, ten strobes a search reaching ±63.9 mV, and the command stops with an error where a search ends at its reach. Since a bit is kept when OUTN − OUTP exceeds the trip point, the keep residue is reduced by half the trip point and the reject residue raised by it, and the smaller of the two is ``residue_margin_mv``. A wrong decision in the front end counts as a negative margin whatever the residues. Note that the comparator cell of the second deck draws its own mismatch from the sample's seed, apart from the front end's comparator, so each sample combines a residue and a trip point drawn independently from their distributions, which is what the 3σ figure of their difference needs.
+
+Without mismatch ``signoff sim signoff/hescap.toml margin --samples 0`` gives 25.14 mV at tt (residues 25.06 and 31.67 mV, trip points −0.17 and +0.13 mV), 25.82 mV at ss_cold and 26.35 mV at ff_hot. The same two decks at reltol 1e-5 (direct ngspice runs of the run folder's decks at tt) give 24.99 mV, so the figure moves by 0.16 mV at the tighter setting, and the reject side by 1.55 mV.
+
+Simulator settings
+------------------
+
+A simulator setting is taken only where every decision of one conversion agrees with a converged reference and its largest residue difference from that reference is no larger than that of the settings in use. The reference is the ``power`` deck (463.55 units, the first conversion after RST_N) with reltol 1e-5 and every other setting as in CI, and the residue OUTP − OUTN is read 2 ns before each of its eleven strobes (direct ngspice runs of the deck that ``signoff sim signoff/hescap.toml power`` wrote, with the measures added).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - Largest residue difference
+     - Where the residue is under 300 mV
+     - Decisions
+     - CPU time
+   * - tt
+     - in use: gear, reltol 1e-4, trtol 0.5
+     - 4.21 mV (seventh strobe, at 500 mV)
+     - 2.79 mV
+     - all eleven as the reference
+     - 301 s against 537 s
+   * - ss_cold
+     - in use
+     - 8.61 mV (first strobe, at 750 mV)
+     - 3.61 mV
+     - all eleven as the reference
+     - 745 s against 1,370 s
+
+The strobe 0.05 LSB from its threshold reads +2.22 mV against +0.60 mV at tt and −0.95 mV against −0.84 mV at ss_cold. These differences set the resolution of every figure read from a residue, about 0.03 LSB at tt. pivtol 1e-20 and rshunt 1e12 miss this rule at ss_cold by the review's own runs (11.77 mV, and a residue next to its threshold moved by about 50 mV), so they are not used, and trtol 0.5 is kept as a tightening that every run needs (see the design failures).
+
+Crossed corners
+---------------
+
+Every block bench ran once at five crossings of the specification's ranges beyond CI's three corners, through ``make crossings`` (``python3 -m hescap.crossings``, which runs ``signoff sim`` on ``signoff/crossings/hescap_crossings.toml``, a configuration outside CI that adds the corners to ``signoff/hescap.toml``). ``margin``, ``range`` and ``dnl`` ran without mismatch, and ``range`` also over its 30 samples at the crossing with its lowest figure. The supplies of the passives crossings are taken at both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Passives
+     - Temperature
+     - AVDD, DVDD
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 85 C
+     - 2.7 V, 1.08 V
+   * - ff_wcs_cold_low, ff_wcs_cold_high
+     - ff
+     - wcs
+     - −40 C
+     - 2.7 V, 1.08 V and 3.6 V, 1.32 V
+   * - ss_bcs_hot_low, ss_bcs_hot_high
+     - ss
+     - bcs
+     - 85 C
+     - 2.7 V, 1.08 V and 3.6 V, 1.32 V
+
+Every block worked and every row held at every crossing. The figures below were read from each run's log, and give the worst of the five crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Worst figures over the five crossings
+   * - ``drivers``
+     - EXC and plate skew 3.26 ns (ss_bcs_hot_low), VREF dip 186 mV, gate overlap 21 mV, plate overlap 65 mV
+   * - ``cmfb``
+     - common mode within 1.01 mV of VREFF in precharge and 2.23 mV in evaluate
+   * - ``margin``
+     - 24.15 mV (ff_hot_low), every decision right
+   * - ``range``
+     - fine_overlap 1.10346 without mismatch, and 1.10202 worst of 30 samples at ss_bcs_hot_low
+   * - ``comparator``
+     - every decision right at full-scale overdrive, on recovery and at ±1 mV from 0.6 to 1.4 V, trip point within 0.18 mV, gain 7.2 to 12.1, decision within 3.5 ns, KEEP held, worst node 254 mV outside its rails
+   * - ``level_shifter``
+     - delay 4.03 ns (ss_bcs_hot_low), static current 3.1 nA
+   * - ``phase_gen``
+     - reset to EXC 81 to 116 ns, fallback 0.75 to 1.12 µs
+   * - ``stability``
+     - differential margin 81.6°, common-mode margin 90.7°, DC gain 79.8 dB, evaluate τ 0.41 µs, common-mode error 1.49 mV
+   * - ``startup``
+     - bias within 10 % before the ramp ends, 3.5 to 7.0 µA
+   * - ``vref_filter``
+     - hold step 5 µV, τ 4.7 to 6.8 µs
+   * - ``dnl``
+     - −0.0097 LSB without mismatch
+   * - ``noise``
+     - 0.104 LSB (an estimate from .noise)
+
+The 60 runs took about 12 minutes of wall time, three at a time, on this machine while other runs shared it.
 
 Code noise
 ----------
