@@ -45,9 +45,15 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 test: all
 	python3 -m pytest -q tests
 
-# Block benches at the crossed corners, outside CI
+# Block benches at the crossed corners, outside CI, each run's log left in build/crossings
+CROSSINGS := ff_hot_low ff_wcs_cold_low ff_wcs_cold_high ss_bcs_hot_low ss_bcs_hot_high
+CROSSED_BENCHES := drivers cmfb margin range comparator level_shifter phase_gen stability startup \
+                   vref_filter dnl noise
 crossings: all
-	python3 -m hescap.crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSED_BENCHES); do \
+	    signoff sim signoff/crossings/hescap_crossings.toml $$bench --corner $$corner --samples 0 \
+	        --out $(BUILD)/crossings/$$bench.$$corner || exit 1; \
+	done; done
 
 clean:
 	rm -rf $(BUILD)

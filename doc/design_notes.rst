@@ -288,7 +288,7 @@ The strobe 0.05 LSB from its threshold reads +2.22 mV against +0.60 mV at tt and
 Crossed corners
 ---------------
 
-Every block bench ran once at five crossings of the specification's ranges beyond CI's three corners, through ``make crossings`` (``python3 -m hescap.crossings``, which runs ``signoff sim`` on ``signoff/crossings/hescap_crossings.toml``, a configuration outside CI that adds the corners to ``signoff/hescap.toml``). ``margin``, ``range`` and ``dnl`` ran without mismatch, and ``range`` also over its 30 samples at the crossing with its lowest figure. The supplies of the passives crossings are taken at both ends.
+Every block bench ran once at five crossings of the specification's ranges beyond CI's three corners, through ``make crossings``, which runs ``signoff sim`` on ``signoff/crossings/hescap_crossings.toml``, a configuration outside CI that adds the corners to ``signoff/hescap.toml``, and leaves each run in ``build/crossings``. ``margin``, ``range`` and ``dnl`` ran without mismatch, and ``range`` also over its 30 samples at the crossing with its lowest figure. The supplies of the passives crossings are taken at both ends.
 
 .. list-table::
    :header-rows: 1
