@@ -49,13 +49,22 @@ def worst_magnitude(values, name="values"):
     return float(values[np.argmax(np.abs(values))])
 
 
-def code_shift_lsb(codes_a, codes_b):
-    """The largest code change between two runs of the same test points."""
-    codes_a = _finite(codes_a, "first codes")
-    codes_b = _finite(codes_b, "second codes")
-    if codes_a.shape != codes_b.shape:
-        raise MeasureError("the two runs differ in their number of points")
-    return float(np.max(np.abs(codes_b - codes_a)))
+def threshold(code, residue_low, residue_high, least_step=0.0):
+    """The decision threshold between a trial code and the next, in trial codes.
+
+    The residue OUTP - OUTN of the lower code must be negative (kept) and that of the upper code
+    positive (rejected), and the threshold lies where the straight line through them crosses zero.
+    """
+    residues = _finite([code, residue_low, residue_high], "code and residues")
+    code, residue_low, residue_high = residues
+    if not (residue_low < 0 < residue_high):
+        raise MeasureError(f"the residues at trial codes {code:g} and {code + 1:g} are "
+                           f"{residue_low * 1e3:+.2f} and {residue_high * 1e3:+.2f} mV, not below and "
+                           f"above zero, so the threshold has left the pair")
+    if residue_high - residue_low < least_step:
+        raise MeasureError(f"the residues at trial codes {code:g} and {code + 1:g} differ by only "
+                           f"{(residue_high - residue_low) * 1e3:.2f} mV, under {least_step * 1e3:.1f} mV")
+    return float(code + residue_low / (residue_low - residue_high))
 
 
 def unit_from_bits(bit_capacitances):

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 
-from . import conversions as conversions_module, measure
+from . import conversions as conversions_module, measure, thresholds as thresholds_module
 
 FULL_SCALE = 939
 
@@ -26,21 +26,19 @@ def code_error(folder, conversions):
     print(f"code_error_lsb = {abs(measure.worst_magnitude(errors, 'code errors')):.4f}")
 
 
-def code_shift(folder, conversions):
-    """Largest code change at each test point between the run's two conditions."""
-    runs = conversions_module.read_run(folder, conversions)
-    conditions = sorted({round(run["condition"], 6) for run in runs})
-    if len(conditions) != 2:
-        raise measure.MeasureError(f"the run has {len(conditions)} conditions, expected 2")
-    first = [run for run in runs if round(run["condition"], 6) == conditions[0]]
-    second = [run for run in runs if round(run["condition"], 6) == conditions[1]]
-    if [round(run["point"], 4) for run in first] != [round(run["point"], 4) for run in second]:
-        raise measure.MeasureError("the two conditions ran other test points")
-    for run_a, run_b in zip(first, second):
-        print(f"point {run_a['point']:8.2f} units: code {run_a['code']:4d} at {conditions[0]:g}, "
-              f"{run_b['code']:4d} at {conditions[1]:g}")
-    shift = measure.code_shift_lsb([run["code"] for run in first], [run["code"] for run in second])
-    print(f"code_shift_lsb = {shift:.4f}")
+def threshold_shift(folder):
+    """Largest shift of a decision threshold between the run's two conditions, in LSB."""
+    pairs = thresholds_module.read_pairs(folder)
+    shifts = thresholds_module.shifts(pairs)
+    for pair in pairs:
+        low, high = ("kept" if pair["keep_low"] else "rejected"), ("kept" if pair["keep_high"] else "rejected")
+        print(f"trial codes {pair['code']}/{pair['code'] + 1} at {pair['condition']:g}: residues "
+              f"{pair['residue_low'] * 1e3:+8.2f} and {pair['residue_high'] * 1e3:+8.2f} mV ({low}, {high}), "
+              f"threshold {pair['threshold']:.4f}")
+    for code, shift in shifts.items():
+        print(f"threshold {code}/{code + 1}: shift {shift:+.4f} LSB")
+    print(f"unit_ff = {pairs[0]['unit'] * 1e15:.5g}")
+    print(f"code_shift_lsb = {abs(measure.worst_magnitude(list(shifts.values()), 'threshold shifts')):.4f}")
 
 
 def code(folder, conversions):
@@ -69,18 +67,20 @@ def fine_overlap(folder):
     print(f"fine_fs_ratio = {measure.fine_fs_ratio(bits, segments):.5f}")
 
 
-FIGURES = {"code_error": code_error, "code_shift": code_shift, "code": code}
+FIGURES = {"code_error": code_error, "code": code}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=(*FIGURES, "fine_overlap"))
+    parser.add_argument("figure", choices=(*FIGURES, "fine_overlap", "threshold_shift"))
     parser.add_argument("--conversions", type=int, help="conversions that the run must hold")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
         if args.figure == "fine_overlap":
             fine_overlap(args.folder)
+        elif args.figure == "threshold_shift":
+            threshold_shift(args.folder)
         else:
             if args.conversions is None:
                 parser.error(f"{args.figure} needs --conversions")

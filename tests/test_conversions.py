@@ -97,18 +97,3 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "conversions.txt").write_text("0 1 2\nnot numbers\n")
     with pytest.raises(MeasureError):
         conversions.read_run(tmp_path, 1)
-
-
-def test_code_shift_in_both_orders(tmp_path, capsys):
-    write_run(tmp_path, [(300.45, 300, 0), (463.55, 464, 0), (300.45, 302, 20), (463.55, 463, 20)])
-    post.code_shift(tmp_path, 4)
-    assert "code_shift_lsb = 2.0000" in capsys.readouterr().out
-    write_run(tmp_path, [(300.45, 302, 0), (463.55, 463, 0), (300.45, 300, 20), (463.55, 464, 20)])
-    post.code_shift(tmp_path, 4)
-    assert "code_shift_lsb = 2.0000" in capsys.readouterr().out
-
-
-def test_code_shift_needs_the_same_points(tmp_path):
-    write_run(tmp_path, [(300.45, 300, 0), (400.45, 400, 20)])
-    with pytest.raises(MeasureError, match="other test points"):
-        post.code_shift(tmp_path, 2)

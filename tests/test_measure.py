@@ -24,16 +24,6 @@ def test_worst_magnitude_keeps_sign_in_both_orders():
     assert measure.worst_magnitude([0.7, -0.3]) == 0.7
 
 
-def test_code_shift_in_both_orders():
-    assert measure.code_shift_lsb([10, 20, 30], [10, 22, 29]) == 2
-    assert measure.code_shift_lsb([10, 22, 29], [10, 20, 30]) == 2
-
-
-def test_code_shift_rejects_unequal_runs():
-    with pytest.raises(MeasureError):
-        measure.code_shift_lsb([1, 2], [1, 2, 3])
-
-
 def test_dnl_of_an_ideal_array_is_zero():
     bits = [2.0**k * 10e-15 for k in range(7)]
     assert measure.dnl_mid_lsb(bits) == pytest.approx(0.0, abs=1e-12)
