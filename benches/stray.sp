@@ -1,12 +1,11 @@
-Hescap code shift from no stray to 20 pF on each sensor terminal
-.param clock_hz=100k reset_release=6u conversions=2 switch_at=1
+Hescap decision thresholds with no stray and with 20 pF on each sensor terminal
+.param clock_hz=100k reset_release=6u
 .param vref_first=1 vref_second=1 stray_first=0 stray_second=20
-
-* n + 0.45 units under both strays, where an upward shift above 1.05 LSB moves the code by 2. A
-* downward shift moves it by 2 only past 1.95 LSB, and the point at n - 0.45 that would catch it is
-* left out to keep CI within its CPU budget.
-.param p0=812.45 p1=812.45 p2=0 p3=0 p4=0 p5=0 p6=0
 econdition condition 0 stray_pf 0 1
 
-.include include/conversions.sp
+* The strays ramp in over 3 us of precharge. The first trial after the step still decides wrong
+* (1.5 V of residue at tt), so the pairs under 20 pF start two periods after it.
+.param fine_low=938 coarse_low=811 sensor_settle=0 condition_settle=2
+
+.include include/thresholds.sp
 .end
