@@ -1,5 +1,5 @@
 Hescap decision thresholds at VREF of 0.9 V and 1.1 V
-.param clock_hz=100k reset_release=6u
+.param clock_hz=100k reset_release=2u first_precharge=1u
 .param vref_first=0.9 vref_second=1.1 stray_first=10 stray_second=10
 econdition condition 0 vref_board 0 1
 

@@ -5,9 +5,10 @@
 * Trial slots of one clock period, the first at the first rising CLK edge after RST_N. The fine
 * pair and the coarse pair run under the first condition, then the coarse pair and the fine pair
 * under the second. The sensor is the lower code of its pair in fine units, so that the pair's two
-* residues take opposite signs. The sensor and the condition change 0.2 period after a strobe,
-* while EXC is at VSS, and settle for the given number of periods before the next pair.
-.param period={1/clock_hz} t_first={ceil(reset_release*clock_hz)/clock_hz}
+* residues take opposite signs. The sensor changes 0.2 period after a strobe and the condition 0.1
+* period after it, both while EXC is at VSS, and each settles for the given number of periods
+* before the next pair.
+.param period={1/clock_hz}
 .param slot0={t_first} slot1={slot0 + period}
 + slot2={slot1 + (1 + sensor_settle)*period} slot3={slot2 + period}
 + slot4={slot3 + (1 + condition_settle)*period} slot5={slot4 + period}

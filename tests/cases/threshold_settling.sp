@@ -1,5 +1,5 @@
 Hescap decision threshold over the periods after a sensor change and a condition change
-.param clock_hz=100k reset_release=6u
+.param clock_hz=100k reset_release=2u first_precharge=1u
 .param vref_first=1 vref_second=1 stray_first=10 stray_second=10
 .param fine_low=938 coarse_low=811 repeats=12
 
@@ -8,7 +8,7 @@ Hescap decision threshold over the periods after a sensor change and a condition
 * Trial codes one a period from the first rising CLK edge after RST_N: the fine pair twice, the
 * sensor changed to the coarse pair's lower code, the coarse pair twice, the condition changed, and
 * then the coarse pair again and again. Every two neighbouring periods give a threshold.
-.param period={1/clock_hz} t_first={ceil(reset_release*clock_hz)/clock_hz}
+.param period={1/clock_hz}
 .param slot4={t_first + 4*period} slot8={t_first + 8*period} t_switch={t_first + 7.6*period}
 .csparam t_first={t_first} period={period} fine_low={fine_low} coarse_low={coarse_low}
 + slots={8 + repeats} t_end={t_first + (7.5 + repeats)*period + 200n}
