@@ -89,7 +89,7 @@ Second review of the plan
      - The charge that EXC and the plates draw through the filter resistor moves VREFF during evaluate, and OUTP follows it with a gain of 1 + C_VG/CF, about 240.
      - serious
      - A hold switch in the filter opens before the reset switch and stays open through evaluate, so its capacitor holds VREFF.
-     - ``vref_filter``, ``convert``, ``vref``
+     - ``vref_filter``, ``convert``, ``vref`` (decision thresholds at the largest charge on VG, with VREF at 0.9 and 1.1 V behind 100 Ω)
 
 Review of the first transistor-level cut
 ----------------------------------------
@@ -128,7 +128,7 @@ The first cut was simulated whole at the typical corner, and its blocks one at a
    * - 18
      - Code-shift points at whole units let a 1.5 LSB shift change the code by one.
      - serious
-     - Code-shift points at n +- 0.45 units, so a shift above 1.05 LSB moves a code by 2.
+     - The benches measure the decision thresholds under both conditions from the residues at two adjacent trial codes, at a fine threshold near the top of the span and at a coarse boundary, so a shift either way is seen to a few hundredths of an LSB.
      - ``stray``, ``vref``
    * - 19
      - The preset hung VG's 35 pF on the 330 kohm filter, so VREFF and the output common mode were still settling during the first conversion after reset.
@@ -159,4 +159,4 @@ The first cut was simulated whole at the typical corner, and its blocks one at a
      - An operating point or AC analysis before the transient left d_cosim without ports, so the SAR never ran.
      - fatal
      - A deck with d_cosim runs one transient and nothing else. The fine unit is read in the same transient by a charge meter on a probe copy of the array.
-     - ``convert``, ``stray``, ``vref``, ``power``, ``pressure``, ``convert_200k``
+     - ``convert``, ``power``, ``pressure``, ``convert_200k``
