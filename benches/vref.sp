@@ -4,8 +4,8 @@ Hescap decision thresholds at VREF of 0.9 V and 1.1 V
 econdition condition 0 vref_board 0 1
 
 * VREF steps in 1 us of precharge. VREFF follows it only while the hold switch is closed, and the
-* threshold moves until VREFF is within about 1 mV of VREF, so the pairs at 1.1 V start five periods
-* after the step.
+* threshold moves until VREFF is within about 1 mV of its final level, so the pairs at 1.1 V start
+* five periods after the step.
 .param fine_low=938 coarse_low=811 sensor_settle=0 condition_settle=5
 
 .include include/thresholds.sp

@@ -236,14 +236,188 @@ Each failure is kept with its cause and its fix.
 #. The first drawn fine array gave its units 0.29 to 0.47 fF of coupling from VG to the bottom plate, and a mid-scale DNL of −0.035 LSB without mismatch. A probe extraction with each plate on a net of its own showed three causes. The straps could not cover the outer plate edge of column 0 (0.06 fF less), the inner column saw its strap over the open channel (0.06 fF more), and the tracks of bits 4 and 5 lay under the straps in the gaps between plates (0.18 and 0.23 fF in all). The ring columns now stand 4.8 µm out, the inner columns have a Metal5 neighbour on VSS, Metal4 strips on VSS cover the tracks in every gap, and the tracks lie outside the straps' shadow. The units now range from 0.31 to 0.37 fF, with the spread left in the outer rows (beside the ring's VSS straps) and beside the spare, and the DNL without mismatch is −0.009 LSB.
 #. With the extracted fine array, ``range`` at ss_cold missed fine_overlap in 27 of 30 samples (1.09859 worst). The coarse segments' estimated coupling was a kit cparasitic, which the wcs corner scales by 1.1, while the extracted fine wiring keeps one value at every corner, so each coarse step grew by 4.1 fF against 116 fine units. Each estimated load of the coarse array is now divided by cap_cpara, so that it follows the extraction. The worst sample at ss_cold is now 1.10201.
 
+#. The first ``stray`` threshold bench tried the coarse pair under 20 pF in the period right after the stray step, and trial code 811 was rejected. The bench strays, switched onto VG and EXC in 0.2 µs of precharge, draw 20 pC from VG faster than the OTA can supply it through the closed reset switch. The next residue was 3.15 V at tt (2.68 V at ss_cold), and the one after it 31 mV in place of about 66 mV. Over a 3 µs ramp VG still sagged by 107 mV and was 16 mV short when the reset switch opened, so the first residue was 1.46 V, and the common-mode error left in the next precharge (3.5 mV) was gone a period later. The strays now ramp in over 3 µs from 1 µs after the strobe, and the pairs under 20 pF start two periods after the step. A stray does not step in use, so the converter is unchanged.
+
 Conversions on transistors
 --------------------------
 
-In the ``signoff run signoff/hescap.toml`` of the latest CI run (schematic, gear, reltol 1e-4, trtol 0.5) every whole-circuit conversion ran to the end at all three corners. ``convert`` converted 812.05 units, in the first conversion after RST_N, to 812, an error of 0.05 LSB, and ``convert_200k`` converted 811.95 units to 812. ``stray`` and ``vref`` converted 812.45 units to 812 under both of their conditions, a shift of 0 LSB. In earlier runs, when ``convert`` still converted 811.95 and 812.05 units, its ss_cold run stopped with "timestep too small" at 155 µs, in its second conversion, until the phase generator's RC stages were sharpened (see the design failures). ``power`` gave 0.256 mW at tt, and ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
+In the ``signoff run signoff/hescap.toml`` of the latest CI run (schematic, gear, reltol 1e-4, trtol 0.5) every whole-circuit conversion ran to the end at all three corners. ``convert`` converted 812.05 units, in the first conversion after RST_N, to 812, an error of 0.05 LSB, and ``convert_200k`` converted 811.95 units to 812. ``stray`` and ``vref``, which then still converted 812.45 units under each of their two conditions, gave 812 under both, a shift of 0 LSB. They now measure decision thresholds instead (see below). In earlier runs, when ``convert`` still converted 811.95 and 812.05 units, its ss_cold run stopped with "timestep too small" at 155 µs, in its second conversion, until the phase generator's RC stages were sharpened (see the design failures). ``power`` gave 0.256 mW at tt, and ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
 
 ``margin`` places its sensor on the converter's own threshold between codes 464 and 465 before the trials, so that the split of the two residues holds only the offset, common-mode error and injection that the row is about. The array's mismatch is judged by ``dnl`` and ``range``. An operating point at zero supply sets up the instances, and the bench then reads, in the same run and so in the same mismatch sample, CREF(464) as the 464 units of coarse segments S0 to S3 with their coupling capacitors to VG, C(bit 0) as fine bit 0 with its coupling, and the half unit as the series value of its two units. The sensor is set to CREF(464) + ½ C(bit 0) − C(half unit) and printed as ``csens_ff``. ngspice's ``@`` syntax cannot read the coarse units, whose instance names carry bus indices, so the bench writes them with ``show`` to a file in its run folder and reads them back with ``fopen`` and ``fread``. It stops with an error if it finds fewer than 464. The switch that clears the middle node of the half unit is not counted, so its effect on the half unit stays in the figure. Once the fine array is extracted, the bench must read bit 0 and its wiring from the extracted netlist.
 
 ``signoff sim signoff/hescap.toml margin --corner tt --out build/signoff/margin30`` ran the 30 samples, and every decision was right. The residue margin is 8.8 mV at 3σ, with a mean of 21.6 mV and a σ of 4.3 mV. The worst sample (sample 20) gives 12.0 mV. The split of the two residues has a mean of −4.3 mV and a σ of 3.5 mV, against a σ of about 13 mV when the sensor was 464 units of the probe copy in the unit meter (−7.6 mV at 3σ, with one wrong decision). Without mismatch (``--samples 0``) the margin is 24.7 mV. In samples 7, 4, 20 and 6 the sensor now sits −5.04, −3.68, +4.16 and −1.67 fF from the former 464 probe units, which is the placement error that ``show`` had found in reruns of the CI run's samples (+0.50, +0.37, −0.42 and +0.17 of bit 0, with the same seeds). Their splits are now +0.9, +0.3, −11.2 and −8.8 mV, against the +0.6, +0.5, −14.4 and −8.0 mV that were left after that error was taken out of the earlier figures. The 30 runs took 62 to 82 s each, four at a time, and 37 minutes of CPU in all. In the ``signoff run`` of CI, after the phase generator's RC stages were sharpened, the margin is 8.7 mV at 3σ, the worst sample gives 12.0 mV, and every decision is right.
+
+Decision thresholds
+-------------------
+
+Each decision follows its own reset, so it depends only on the trial code, the sensor and the conditions. The ``stray`` and ``vref`` benches therefore judge the code shift from the decision thresholds of the front end rather than from converted codes. They run ``hescap_analog`` on transistors with the trial code from DVDD-level sources behind 1 kΩ (100 ps edges, set 2 ns after each rising CLK edge) in place of the SAR, and with the bench sources, sensor and strays of the whole-circuit benches. The sensor is set in fine units of the unit meter of the same run. There is no d_cosim in these decks.
+
+For a sensor of n units the residue OUTP − OUTN, read 2 ns before the strobe, is negative at trial code n (kept) and positive at n + 1 (rejected). The threshold is placed between the two codes where the straight line through the two residues crosses zero, in units of trial code. The ideal threshold is n + 0.5. Two thresholds are taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial codes
+     - Array
+     - Why
+   * - 938 and 939
+     - coarse code 7 with fine codes 126 and 127
+     - the largest charge on VG, near the top of the span
+   * - 811 and 812
+     - six segments with fine code 115, and seven segments with fine code 0
+     - the seventh segment replaces six segments and the fine array
+
+Both thresholds are taken under both conditions in one transient, in this order: the fine pair and the coarse pair under the first condition, the change of condition, the settling periods, then the coarse pair and the fine pair under the second. The first pair starts at t_first, the first rising CLK edge after RST_N, which the benches take from ``bench_common.sp`` as the converting benches do. The sensor changes 0.2 period after a strobe, with EXC at VSS, and needs no settling (the thresholds of the pairs that follow agree with later ones within their scatter). The condition changes 0.1 period after a strobe: VREF in 1 µs, the strays in 3 µs.
+
+``python3 -m hescap.post threshold_shift`` reads the residues that the deck writes to ``residues.txt``, prints each threshold and its signed shift from the first condition to the second, and prints code_shift_lsb as the larger magnitude of the two shifts. It fails the run when the two residues of a pair lie on one side of zero (the threshold has left the pair, a shift of about half an LSB or more), when they differ by less than 50 mV (about half of what one LSB gives at VREF 0.9 V with 40 pF on VG), or when a pair, a condition or a column is missing. The tests are in ``tests/test_thresholds.py``.
+
+Settling after a change of condition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck ``tests/cases/threshold_settling.sp`` tries the fine pair twice, the coarse pair twice, changes the condition as the benches do, and then alternates the coarse pair to the end of the run, so that every two neighbouring periods give a threshold. You run it with ``signoff sim signoff/hescap.toml threshold_settling --corner tt --at vref_first=0.9 --at vref_second=1.1`` (or ``--at stray_first=0 --at stray_second=20``). It is used by no row, so CI does not run it.
+
+After a VREF step from 0.9 to 1.1 V the threshold moves until VREFF has followed VREF. VREFF follows it only while the hold switch is closed, and its shortfall falls by 2.3 to 2.7 times a period. VREF cancels from the charge on VG, but OUTP precharges to VREFF while the CMFB refreshes from VREFC, which follows VREF within a microsecond, so their difference shifts the threshold. The thresholds below come from the periods after the step, where period 0 is the first evaluate after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Periods after the step
+     - 1 and 2
+     - 2 and 3
+     - 3 and 4
+     - 4 and 5
+     - 5 and 6
+     - 6 to 11, settled
+     - 0.9 V, before the step
+   * - tt, threshold
+     - 811.083
+     - 811.191
+     - 811.393
+     - 811.430
+     - 811.441
+     - 811.441 to 811.464
+     - 811.442 to 811.445
+   * - tt, VREFF short of its final level at the second period
+     - 15.4 mV
+     - 5.8 mV
+     - 2.2 mV
+     - 0.8 mV
+     - 0.3 mV
+     - under 0.2 mV
+     -
+   * - ss_cold, threshold
+     - 811.058
+     - 811.137
+     - 811.361
+     - 811.403
+     - 811.433
+     - 811.421 to 811.444
+     - 811.443 to 811.462
+   * - ss_cold, VREFF short of its final level at the second period
+     - 23.0 mV
+     - 10.1 mV
+     - 4.4 mV
+     - 1.9 mV
+     - 0.8 mV
+     - under 0.4 mV
+     -
+
+The threshold has stopped moving five periods after the step, with VREFF within 1 mV of its final level, so the ``vref`` bench starts its pairs at 1.1 V five periods after the step (``condition_settle=5``). The tt run is the deck as committed, before the merge of the VG hold in reset. The ss_cold run is on the present circuit.
+
+After the stray step the first period decides wrong and the second is still disturbed (see the design failures). With the 3 µs ramp the residues are back within their scatter from the second period after the step at tt (811.452 for periods 2 and 3, against 811.426 to 811.445 later), so the ``stray`` bench waits two periods (``condition_settle=2``). With the earlier 0.2 µs ramp the residue of the second period after the step was still 35 mV off at tt and 32 mV at ss_cold, and the third was back within the scatter.
+
+The residues of one state scatter from period to period by up to ±5 mV, although the circuit repeats, and the thresholds of one state by up to ±0.02 LSB. The scatter follows the time steps (two decks that differ only in the breakpoints of their trial sources gave residues 4 mV apart in the same period), and it is the numerical floor of the settings in use that the design review's finding on simulator settings records. A shift of a few hundredths of an LSB is therefore at that floor.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/hescap.toml stray --corner C`` and ``vref --corner C``, on the present circuit with the extracted fine array and schematic leaf cells, gave the thresholds and shifts below. Every decision was right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - 938/939 first
+     - 938/939 second
+     - 811/812 first
+     - 811/812 second
+     - Shifts (LSB)
+     - code_shift_lsb
+   * - ``stray`` tt (0 and 20 pF)
+     - 938.4373
+     - 938.4351
+     - 811.4267
+     - 811.4290
+     - −0.0022, +0.0023
+     - 0.0023
+   * - ``stray`` ss_cold
+     - 938.4787
+     - 938.4275
+     - 811.4374
+     - 811.4673
+     - −0.0512, +0.0299
+     - 0.0512
+   * - ``stray`` ff_hot
+     - 938.4872
+     - 938.4444
+     - 811.4686
+     - 811.4542
+     - −0.0428, −0.0144
+     - 0.0428
+   * - ``vref`` tt (0.9 and 1.1 V)
+     - 938.4554
+     - 938.4341
+     - 811.4402
+     - 811.4439
+     - −0.0213, +0.0037
+     - 0.0213
+   * - ``vref`` ss_cold
+     - 938.4449
+     - 938.4208
+     - 811.4362
+     - 811.4515
+     - −0.0240, +0.0153
+     - 0.0240
+   * - ``vref`` ff_hot
+     - 938.4697
+     - 938.4359
+     - 811.4585
+     - 811.4519
+     - −0.0337, −0.0067
+     - 0.0337
+
+Every shift lies within 0.06 LSB, against the specification's 1 LSB. The fine threshold moves down under the second condition at every corner, by 0.002 to 0.051 LSB, which is no more than twice the scatter of one threshold.
+
+Check against whole conversions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the threshold T between trial codes n and n + 1, measured with a sensor of n units, a sensor of x units moves the threshold to T + x − n, so the converted code steps from n to n + 1 at x = 2n + 1 − T. The ``stray`` bench at tt gave T = 938.4373 and 811.4267 under 0 pF, so the codes should step at 938.563 and 811.573 units. ``convert`` converted a point 0.1 unit to each side with ``signoff sim signoff/hescap.toml convert --corner tt --at stray_first=0 --at stray_second=0 --at p0=X``, each a first conversion after RST_N:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (units)
+     - Code
+     - Expected
+     - Analysis time
+   * - 938.46
+     - 938 (coarse 7, fine 126)
+     - 938
+     - 319 s
+   * - 938.66
+     - 939 (coarse 7, fine 127)
+     - 939
+     - 411 s
+   * - 811.47
+     - 811 (coarse 6, fine 115)
+     - 811
+     - 387 s
+   * - 811.67
+     - 812 (coarse 6, fine 116)
+     - 812
+     - 354 s
+
+The codes step where the thresholds say. The last fine decision of a conversion near 938.5 units tries trial code 939 with the same array as the bench. Near 811.5 units it tries 812 as six segments and fine code 116, where the bench tries seven segments, so that check also holds the difference between the seventh segment and 116 fine units.
 
 Code noise
 ----------
@@ -317,7 +491,7 @@ The step is set by the truncation error of the small charges. With trtol 0.5 a s
 
 At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. The residues differ by the same amounts 2 ns, 20 ns and 200 ns before each strobe as at the strobe itself (2.80 against 2.83 mV at the first strobe, 5.50 against 5.20 mV at the sixth, in reruns of ``power`` at tt with the residues saved), so the difference lies in the settled residue and not in the timing of the strobe. The same holds for trtol 1 against 0.5 (1.53 and 1.58 mV at the first strobe, 1.73 and 1.84 mV at the sixth). A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor. The order is taken at the first Newton iteration of the operating point at zero supply, where every MOS is off and each node holds only the leakage of the channels on it. At −40 °C in the ss models those are below pivtol (1e-13 S), so the solver cannot pivot on the diagonal. The cause is spread over the whole circuit: a 1 TΩ resistor to ground on every internal net of one cell type restores the order only in part (6,187 fill-ins for the plate drivers, 13,635 for the OTA, 17,563 for the level shifters, against 2,261 with pivtol 1e-15), and a supply that starts at 30 %, 60 % or 100 % of its value made it worse (about 129,000 fill-ins and a 285 s operating point).
 
-Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts one point (n + 0.05 units at the boundary from coarse code 6 to 7, right after RST_N), ``convert_200k`` the point n − 0.05 units, and ``stray`` and ``vref`` one point at n + 0.45 units under each of their two conditions. The point n − 0.05 units at 100 kHz, the second coarse boundary, both ends of the span, the point past the span and the points at n − 0.45 units are left out. These are the fewest conversions that the rows allow, and CI still stays above its budget (see below).
+Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts one point (n + 0.05 units at the boundary from coarse code 6 to 7, right after RST_N), and ``convert_200k`` the point n − 0.05 units. The point n − 0.05 units at 100 kHz, the second coarse boundary, both ends of the span and the point past the span are left out. These are the fewest conversions that the rows allow. ``stray`` and ``vref`` no longer convert, because they measure decision thresholds on the front end (see Decision thresholds), and CI still stays above its budget (see below).
 
 CPU time of the benches
 -----------------------
@@ -384,9 +558,15 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
    * - ``pressure``
      - tt, one conversion after a 10 µs run-up, eight runs at a time
      - 303 s
-   * - ``stray``, ``vref``
-     - two conversions each at tt, ss_cold, ff_hot, in ``signoff run``
-     - 597 to 646 s of analysis at tt and ff_hot, 1,476 to 1,520 s at ss_cold
+   * - ``stray``
+     - four threshold pairs and two settling periods after a 3 µs run-up, at tt, ss_cold, ff_hot, two runs at a time on a loaded machine
+     - 270 s, 686 s, 273 s (268, 684 and 270 s of analysis), against 646, 1,520 and 597 s of analysis for two conversions
+   * - ``vref``
+     - four threshold pairs and five settling periods after a 3 µs run-up, at tt, ss_cold, ff_hot, as above
+     - 346 s, 839 s, 378 s (344, 836 and 375 s of analysis), against 615, 1,476 and 619 s of analysis for two conversions
+   * - ``threshold_settling``
+     - 20 periods, run outside CI
+     - 600 s of analysis at tt, 1,626 s at ss_cold
    * - ``convert``
      - one conversion at tt, ss_cold, ff_hot, in ``signoff run``
      - 316 s, 862 s, 285 s of analysis
@@ -414,3 +594,5 @@ A trace of the failed Newton solves of the ss_cold ``convert`` run (through a li
 ``bash .ci/run`` on a clean clone of that tree took 33.4 minutes on eight cores and 197.6 minutes of user CPU. ngspice's analysis took 316, 862 and 285 s for ``convert`` at tt, ss_cold and ff_hot (one conversion), 646, 1,520 and 597 s for ``stray``, 615, 1,476 and 619 s for ``vref``, 268, 712 and 259 s for ``convert_200k`` and 335 s for ``power``. The 30 ``margin`` runs took 33.5 minutes and the 90 ``range`` runs 20.8 minutes, one after another. Every figure of the sign-off was unchanged, with the residue margin at 8.7 mV at 3σ and 11.9 mV in the worst sample.
 
 With the fewest conversions that the rows allow (one each in ``convert`` and ``convert_200k``, two each in ``stray`` and ``vref``), the whole-circuit runs took 142 minutes of analysis and ``margin`` and ``range`` 54 more, so CI cannot reach 160 minutes by the number of points alone. The ss_cold runs of the four converting benches took 76 minutes against 31 for their tt runs, so about 45 minutes are the ss_cold ordering. It comes within its budget only once a conversion is cheaper, which needs fewer transitions in sequence after each edge, or once the rule for simulator settings is reviewed against the numerical floor recorded above.
+
+The threshold benches (see Decision thresholds) cut ``stray`` and ``vref`` from 91 minutes of analysis over the three corners, in the CI run above, to 47 minutes of user CPU in ``signoff sim`` runs on a machine loaded by other work. CI has not been run with them yet.

@@ -26,7 +26,8 @@
 .func segment_bit(code, index) {min(floor(code/116), 7) > index ? 1 : 0}
 
 * One trial bit, set 2 ns after the rising CLK edge of each slot and held through the settling
-* periods. DVDD logic behind 1 kohm with 100 ps edges, as from the SAR's output bridges.
+* periods. DVDD logic behind 1 kohm with 100 ps edges, as from the SAR's output bridges. ngspice
+* cannot expand a function in the first branch of a ternary, so the bit is chosen by products.
 .subckt trial_bit out fine=1 index=0
 .param b0={fine*fine_bit(code0, index) + (1 - fine)*segment_bit(code0, index)}
 .param b1={fine*fine_bit(code1, index) + (1 - fine)*segment_bit(code1, index)}

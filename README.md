@@ -32,8 +32,8 @@ Each figure below comes from a run of `signoff` on the schematic (no layout has 
 |---|---|---|---|
 | conversion_typical | 1 LSB at tt | 0.05 LSB (812.05 units gives 812 in the first conversion after RST_N) | `signoff run signoff/hescap.toml` |
 | code_error | 1 LSB | 0.05 LSB at tt, ss_cold and ff_hot on the schematic; the array is not extracted | the same run |
-| stray_shift | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot | the same run |
-| vref_shift | at most 1 LSB | 0 LSB at tt, ss_cold and ff_hot | the same run |
+| stray_shift | at most 1 LSB | 0.051 LSB worst (ss_cold), the largest shift of two decision thresholds, with the extracted fine array | `signoff sim signoff/hescap.toml stray` at tt, ss_cold and ff_hot |
+| vref_shift | at most 1 LSB | 0.034 LSB worst (ff_hot), as above | `signoff sim signoff/hescap.toml vref` at tt, ss_cold and ff_hot |
 | power | at most 0.55 mW | 0.256 mW | the same run |
 | conversion_200k (stretch) | 1 LSB | 0.05 LSB at tt, ss_cold and ff_hot (811.95 units gives 812) | the same run |
 | dnl_midscale | ±0.5 LSB at 3σ | −0.123 to +0.121 LSB | the same run, 30 samples at tt |
@@ -44,7 +44,7 @@ Each figure below comes from a run of `signoff` on the schematic (no layout has 
 | residue_margin | 0 mV at 3σ | 8.7 mV at 3σ of 30 samples at tt (worst sample 11.9 mV), every decision right | `signoff run signoff/hescap.toml` |
 | code_noise (stretch) | at most 0.2 LSB rms | 0.105 LSB worst (ff_hot), an estimate from .noise | `signoff sim signoff/hescap.toml noise` at tt, ss_cold and ff_hot |
 
-The whole-circuit benches (convert, stray, vref, power, convert_200k, pressure) run the transistors with the SAR logic co-simulated through d_cosim, as one transient of back-to-back conversions with START held high. The first conversion follows the release of RST_N and counts. The fine unit is read inside the same transient by a charge meter on a probe copy of the fine array, and the bench capacitance is set in those units.
+The whole-circuit benches (convert, power, convert_200k, pressure) run the transistors with the SAR logic co-simulated through d_cosim, as one transient of back-to-back conversions with START held high. The first conversion follows the release of RST_N and counts. The fine unit is read inside the same transient by a charge meter on a probe copy of the fine array, and the bench capacitance is set in those units. The stray and vref benches run the front end with the trial code from the bench in place of the SAR, and place two decision thresholds between adjacent trial codes from their residues under each of their two conditions.
 
 ## Ports
 
