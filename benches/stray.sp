@@ -3,9 +3,8 @@ Hescap decision thresholds with no stray and with 20 pF on each sensor terminal
 .param vref_first=1 vref_second=1 stray_first=0 stray_second=20
 econdition condition 0 stray_pf 0 1
 
-* The strays ramp in over 3 us of precharge. The first trial after the step still decides wrong
-* (1.5 V of residue at tt), so the pairs under 20 pF start two periods after it.
-.param fine_low=938 coarse_low=811 sensor_settle=0 condition_settle=2
+* The strays ramp in over 2 us of a reset, and the pairs under 20 pF start in the next period
+.param fine_low=938 coarse_low=811 sensor_settle=0 condition_settle=0
 
 .include include/thresholds.sp
 .end

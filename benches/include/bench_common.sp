@@ -39,7 +39,10 @@ cref vref 0 100p
 .param t_first={reset_release + first_precharge}
 vclk clk_source 0 pulse(0 {dvdd} {t_first} 100p 100p {0.5/clock_hz - 100p} {1/clock_hz})
 rclk clk_source clk 1k
-vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 100p} {dvdd})
+* A bench that changes its condition in a reset sets reset_again and reset_again_for after this file.
+.param reset_again=1 reset_again_for=1u
+vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 100p} {dvdd} {reset_again} {dvdd}
++ {reset_again + 100p} 0 {reset_again + reset_again_for} 0 {reset_again + reset_again_for + 100p} {dvdd})
 rrst rst_source rst_n 1k
 vstart start_source 0 pwl(0 0 200n {dvdd})
 rstart start_source start 1k

@@ -14,6 +14,12 @@
 + slot4={slot3 + (1 + condition_settle)*period} slot5={slot4 + period}
 + slot6={slot5 + (1 + sensor_settle)*period} slot7={slot6 + period}
 + t_switch={slot3 + 0.6*period}
+
+* Hold RST_N low while the condition changes, from 0.05 period after the strobe to one precharge
+* before the next pair, so that the filter is bypassed and VG is held at its reference. Without the
+* reset the first trial after 20 pF of stray decided wrong and VREFF took five periods to follow a
+* VREF step.
+.param reset_again={slot3 + 0.55*period} reset_again_for={slot4 - first_precharge - reset_again}
 .param code0={fine_low} code1={fine_low + 1} code2={coarse_low} code3={coarse_low + 1}
 + code4={coarse_low} code5={coarse_low + 1} code6={fine_low} code7={fine_low + 1}
 .csparam slot0={slot0} slot1={slot1} slot2={slot2} slot3={slot3} slot4={slot4} slot5={slot5}
@@ -70,7 +76,7 @@ xseg6 seg6 trial_bit fine=0 index=6
 vunits units 0 pwl(0 {fine_low} {slot1 + 0.7*period} {fine_low} {slot1 + 0.7*period + 0.2u} {coarse_low}
 + {slot5 + 0.7*period} {coarse_low} {slot5 + 0.7*period + 0.2u} {fine_low})
 xsensor vg exc units unit_ff bench_capacitor cmax=12p
-vstray stray_pf 0 pwl(0 {stray_first} {t_switch} {stray_first} {t_switch + 3u} {stray_second})
+vstray stray_pf 0 pwl(0 {stray_first} {t_switch} {stray_first} {t_switch + 2u} {stray_second})
 xstray_exc exc stray_pf bench_stray
 xstray_vg vg stray_pf bench_stray
 
