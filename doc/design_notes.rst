@@ -242,7 +242,7 @@ Each failure is kept with its cause and its fix.
 #. The comparator bench's trip-point search spanned ±3.94 mV and so printed a larger offset as the end of its reach. It now searches ten steps from 32 mV, so that it reaches ±63.9 mV, and stops with an error where a search ends at its reach. Three ways of making the halving step each stopped some mismatch samples with "timestep too small" at a strobe edge: a behavioural source that computed the step from time, one PWL source repeating the steps, and a behavioural current that cleared the search capacitor before each search. The windows are now ten pulse sources in series, one a step, and a search starts where the last one ended. Even so the strobe edges of some searches converged only with a 5 ns step (at ff_hot the nominal run stopped at 137.5 µs with a 10 ns or 20 ns step), so the bench runs with a 5 ns step.
 
 
-#. The first ``stray`` threshold bench tried the coarse pair under 20 pF in the period right after the stray step, and trial code 811 was rejected. The bench strays, switched onto VG and EXC in 0.2 µs of precharge, draw 20 pC from VG faster than the OTA can supply it through the closed reset switch. The next residue was 3.15 V at tt (2.68 V at ss_cold), and the one after it 31 mV in place of about 66 mV. Over a 3 µs ramp VG still sagged by 107 mV and was 16 mV short when the reset switch opened, so the first residue was 1.46 V, and the common-mode error left in the next precharge (3.5 mV) was gone a period later. The strays now ramp in over 3 µs from 1 µs after the strobe, and the pairs under 20 pF start two periods after the step. A stray does not step in use, so the converter is unchanged.
+#. The first ``stray`` threshold bench tried the coarse pair under 20 pF in the period right after the stray step, and trial code 811 was rejected. The bench strays, switched onto VG and EXC in 0.2 µs of precharge, draw 20 pC from VG faster than the OTA can supply it through the closed reset switch. The next residue was 3.15 V at tt (2.68 V at ss_cold), and the one after it 31 mV in place of about 66 mV. Over a 3 µs ramp VG still sagged by 107 mV and was 16 mV short when the reset switch opened, so the first residue was 1.46 V, and the common-mode error left in the next precharge (3.5 mV) was gone a period later. The strays first ramped in over 3 µs and the pairs under 20 pF started two periods after the step. They now ramp in over 2 µs while RST_N is held low, which holds VG at its reference, and the pairs start in the next period. A stray does not step in use, so the converter is unchanged.
 
 Conversions on transistors
 --------------------------
@@ -370,7 +370,7 @@ For a sensor of n units the residue OUTP − OUTN, read 2 ns before the strobe, 
      - six segments with fine code 115, and seven segments with fine code 0
      - the seventh segment replaces six segments and the fine array
 
-Both thresholds are taken under both conditions in one transient, in this order: the fine pair and the coarse pair under the first condition, the change of condition, the settling periods, then the coarse pair and the fine pair under the second. The first pair starts at t_first, the first rising CLK edge after RST_N, which the benches take from ``bench_common.sp`` as the converting benches do. The sensor changes 0.2 period after a strobe, with EXC at VSS, and needs no settling (the thresholds of the pairs that follow agree with later ones within their scatter). The condition changes 0.1 period after a strobe: VREF in 1 µs, the strays in 3 µs.
+Both thresholds are taken under both conditions in one transient, in this order: the fine pair and the coarse pair under the first condition, the change of condition, then the coarse pair and the fine pair under the second. The first pair starts at t_first, the first rising CLK edge after RST_N, which the benches take from ``bench_common.sp`` as the converting benches do. The sensor changes 0.2 period after a strobe, with EXC at VSS, and needs no settling (the thresholds of the pairs that follow agree with later ones within their scatter). The condition changes in a reset. RST_N falls 0.05 period after the strobe and rises one microsecond of precharge before the next pair, as after the supply ramp, and in between VREF steps in 1 µs or the strays ramp in 2 µs. The reset bypasses the filter, so VREFF follows VREF at once, and holds VG at its reference while the strays charge. Without the reset the benches needed settling periods after the change (below).
 
 ``python3 -m hescap.post threshold_shift`` reads the residues that the deck writes to ``residues.txt``, prints each threshold and its signed shift from the first condition to the second, and prints code_shift_lsb as the larger magnitude of the two shifts. It fails the run when the two residues of a pair lie on one side of zero (the threshold has left the pair, a shift of about half an LSB or more), when they differ by less than 50 mV (about half of what one LSB gives at VREF 0.9 V with 40 pF on VG), or when a pair, a condition or a column is missing. The tests are in ``tests/test_thresholds.py``.
 
@@ -425,16 +425,16 @@ After a VREF step from 0.9 to 1.1 V the threshold moves until VREFF has followed
      - under 0.4 mV
      -
 
-The threshold has stopped moving five periods after the step, with VREFF within 1 mV of its final level, so the ``vref`` bench starts its pairs at 1.1 V five periods after the step (``condition_settle=5``). The tt run is the deck as committed, before the merge of the VG hold in reset. The ss_cold run is on the present circuit.
+The threshold has stopped moving five periods after the step, with VREFF within 1 mV of its final level. The ``vref`` bench first started its pairs at 1.1 V five periods after the step (``condition_settle=5``), and now changes VREF in a reset instead and starts them in the next period. The tt run is the deck as committed, before the merge of the VG hold in reset. The ss_cold run is on the present circuit.
 
-After the stray step the first period decides wrong and the second is still disturbed (see the design failures). With the 3 µs ramp the residues are back within their scatter from the second period after the step at tt (811.452 for periods 2 and 3, against 811.426 to 811.445 later), so the ``stray`` bench waits two periods (``condition_settle=2``). With the earlier 0.2 µs ramp the residue of the second period after the step was still 35 mV off at tt and 32 mV at ss_cold, and the third was back within the scatter.
+After the stray step the first period decides wrong and the second is still disturbed (see the design failures). With the 3 µs ramp the residues are back within their scatter from the second period after the step at tt (811.452 for periods 2 and 3, against 811.426 to 811.445 later), so the ``stray`` bench first waited two periods (``condition_settle=2``). It now ramps the strays in a reset and starts its pairs in the next period. With the earlier 0.2 µs ramp the residue of the second period after the step was still 35 mV off at tt and 32 mV at ss_cold, and the third was back within the scatter.
 
 The residues of one state scatter from period to period by up to ±5 mV, although the circuit repeats, and the thresholds of one state by up to ±0.02 LSB. The scatter follows the time steps (two decks that differ only in the breakpoints of their trial sources gave residues 4 mV apart in the same period), and it is the numerical floor of the settings in use that the design review's finding on simulator settings records. A shift of a few hundredths of an LSB is therefore at that floor.
 
 Results
 ~~~~~~~
 
-``signoff sim signoff/hescap.toml stray --corner C`` and ``vref --corner C``, on the present circuit with the extracted fine array and schematic leaf cells, gave the thresholds and shifts below. Every decision was right.
+``signoff sim signoff/hescap.toml stray --corner C`` and ``vref --corner C``, on the present circuit with the extracted fine array and schematic leaf cells and with the condition changed in a reset, gave the thresholds and shifts below. Every decision was right.
 
 .. list-table::
    :header-rows: 1
@@ -448,48 +448,48 @@ Results
      - code_shift_lsb
    * - ``stray`` tt (0 and 20 pF)
      - 938.4373
-     - 938.4351
+     - 938.4170
      - 811.4267
-     - 811.4290
-     - −0.0022, +0.0023
-     - 0.0023
+     - 811.4270
+     - −0.0203, +0.0003
+     - 0.0203
    * - ``stray`` ss_cold
      - 938.4787
-     - 938.4275
+     - 938.4349
      - 811.4374
-     - 811.4673
-     - −0.0512, +0.0299
-     - 0.0512
+     - 811.4234
+     - −0.0438, −0.0140
+     - 0.0438
    * - ``stray`` ff_hot
      - 938.4872
-     - 938.4444
+     - 938.4186
      - 811.4686
-     - 811.4542
-     - −0.0428, −0.0144
-     - 0.0428
+     - 811.4695
+     - −0.0687, +0.0009
+     - 0.0687
    * - ``vref`` tt (0.9 and 1.1 V)
      - 938.4554
-     - 938.4341
+     - 938.4547
      - 811.4402
-     - 811.4439
-     - −0.0213, +0.0037
-     - 0.0213
+     - 811.4623
+     - −0.0007, +0.0221
+     - 0.0221
    * - ``vref`` ss_cold
      - 938.4449
-     - 938.4208
+     - 938.4449
      - 811.4362
-     - 811.4515
-     - −0.0240, +0.0153
-     - 0.0240
+     - 811.4600
+     - 0.0000, +0.0238
+     - 0.0238
    * - ``vref`` ff_hot
      - 938.4697
-     - 938.4359
+     - 938.4674
      - 811.4585
-     - 811.4519
-     - −0.0337, −0.0067
-     - 0.0337
+     - 811.4641
+     - −0.0023, +0.0056
+     - 0.0056
 
-Every shift lies within 0.06 LSB, against the specification's 1 LSB. The fine threshold moves down under the second condition at every corner, by 0.002 to 0.051 LSB, which is no more than twice the scatter of one threshold.
+Every shift lies within 0.07 LSB, against the specification's 1 LSB. The fine threshold at the largest charge on VG moves down with 20 pF of stray at every corner, by 0.02 to 0.07 LSB, most at ff_hot. That is the direction of a residue not fully settled at the strobe, since the stray lengthens the evaluate time constant and the fine pair starts from the largest step on VG. The runs with settling periods in place of the reset gave the same thresholds within 0.02 LSB (−0.0022 to −0.0512 LSB for the fine pair with 20 pF, 0.0023 to 0.0512 LSB in all).
 
 Check against whole conversions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -662,11 +662,11 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - tt, one conversion after a 10 µs run-up, eight runs at a time
      - 303 s
    * - ``stray``
-     - four threshold pairs and two settling periods after a 3 µs run-up, at tt, ss_cold, ff_hot, two runs at a time on a loaded machine
-     - 270 s, 686 s, 273 s (268, 684 and 270 s of analysis), against 646, 1,520 and 597 s of analysis for two conversions
+     - four threshold pairs, the condition changed in a reset, after a 3 µs run-up, at tt, ss_cold, ff_hot
+     - 280 s, 727 s, 263 s (276, 722 and 260 s of analysis), against 646, 1,520 and 597 s of analysis for two conversions; with two settling periods in place of the reset 270 s, 686 s and 273 s on a loaded machine
    * - ``vref``
-     - four threshold pairs and five settling periods after a 3 µs run-up, at tt, ss_cold, ff_hot, as above
-     - 346 s, 839 s, 378 s (344, 836 and 375 s of analysis), against 615, 1,476 and 619 s of analysis for two conversions
+     - four threshold pairs, the condition changed in a reset, as above
+     - 311 s, 703 s, 280 s (307, 699 and 277 s of analysis), against 615, 1,476 and 619 s of analysis for two conversions; with five settling periods in place of the reset 346 s, 839 s and 378 s on a loaded machine
    * - ``threshold_settling``
      - 20 periods, run outside CI
      - 600 s of analysis at tt, 1,626 s at ss_cold

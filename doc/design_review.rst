@@ -113,7 +113,7 @@ The first cut was simulated whole at the typical corner, and its blocks one at a
    * - 15
      - One conversion cost about 11.5 minutes of CPU, most of it in the switching after each CLK edge, and 516 of the 815 MOS were plate drivers and level shifters.
      - serious
-     - Lean plate drivers with the level shift merged in (815 to 425 MOS), and no buffer cells between the SAR's output bridges and the drivers. A conversion still costs about 5 minutes, and no setting that saves time passed the 1 mV residue comparison, so CI is kept within budget by fewer points.
+     - Lean plate drivers with the level shift merged in (815 to 425 MOS), and no buffer cells between the SAR's output bridges and the drivers. A conversion still costs about 5 minutes, and no setting that saves time matches the settings in use against a reltol 1e-5 reference (finding 29), so CI is kept within budget by fewer points and by the threshold benches.
      - CPU tables in the design notes
    * - 16
      - Only OUTP is fed back, so the output common-mode error is a threshold shift at OUTP. It settled 41 mV (ss_cold) and 69 mV (ff_hot) off, against about 58 mV for one LSB.
@@ -154,9 +154,55 @@ The first cut was simulated whole at the typical corner, and its blocks one at a
      - The CMFB refresh capacitors switched onto the held VREFF at the start of every evaluate and walked OUTP down by 45 to 160 mV before EXC moved.
      - fatal
      - The CMFB refreshes from the filter node ahead of the hold switch, and the hold switch is compensated so that its own step is small.
-     - ``vref_filter``, ``convert`` at both ends of the span
+     - ``vref_filter``; ``convert``, whose first conversion after RST_N lies 0.05 unit over a coarse boundary; ``vref``, whose thresholds would move with any charge on the held VREFF
    * - 24
      - An operating point or AC analysis before the transient left d_cosim without ports, so the SAR never ran.
      - fatal
      - A deck with d_cosim runs one transient and nothing else. The fine unit is read in the same transient by a charge meter on a probe copy of the array.
      - ``convert``, ``power``, ``pressure``, ``convert_200k``
+
+Review of the converting circuit
+--------------------------------
+
+The converting circuit was built from a clean clone, its netlists read device by device, and its blocks run at seven crossed corners. These findings were measured on it, each with the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - While RST_N was low the OTA alone charged VG's 36 pF, so at ss_cold VG was 80 mV short of VREFF when RST_N rose and the CMFB preset stored that state. The first trial after reset decided wrong at ss_cold (keep residue −14.9 mV in ``margin`` without mismatch), and the coarse overlap hid it in ``convert``.
+     - serious
+     - A switch holds VG at VREFC, the filter's reference node, while RST_N is low. The run-up is then shortened to a first trial 1 µs after the release.
+     - ``margin`` over 30 samples at tt, and the project's row residue_margin_extremes at ss_cold and ff_hot without mismatch
+   * - 26
+     - The comparator's trip point had σ of 3.9 mV at tt and 4.8 mV at ff_hot in OUTN − OUTP, mostly from the latch through a preamplifier gain of about 4.6, and the margin figure left it out. The comparator bench's search spanned ±3.94 mV and clipped larger offsets.
+     - serious
+     - Preamplifier gain of 7.5 to 11.6 and a latch with four times larger cross-coupled pairs, so that σ is 1.2 to 1.8 mV. ``margin`` subtracts the comparator cell's own trip point at the common mode of each strobe. The searches reach ±63.9 mV and fail at their end.
+     - ``margin``; ``comparator`` over 30 samples at tt, ss_cold and ff_hot, recorded in the design notes
+   * - 27
+     - KEEP floated while the strobe was low and sagged from 1.08 V to 0.84 V within 2.5 µs at ff, 2.7 V, 85 C.
+     - minor
+     - Weak cross-coupled pull-downs on SN and RN.
+     - ``comparator`` reads KEEP within a tenth of DVDD of its rail through each reset of the latch
+   * - 28
+     - ``stray`` and ``vref`` converted one point at n + 0.45 units under each condition, so a downward shift up to 1.95 LSB went unseen, and the two benches took 98 of CI's 190 CPU minutes.
+     - serious
+     - Both benches measure a fine threshold near the top of the span and the threshold at a coarse boundary under each condition, from the residues at two adjacent trial codes, and change the condition in a reset. The method was checked against whole conversions at tt.
+     - ``stray``, ``vref``
+   * - 29
+     - The rule that a simulator setting may move no strobe residue by more than 1 mV lies under the numerical floor of the reltol 1e-4 run itself.
+     - serious
+     - A setting is judged against a reltol 1e-5 reference: it is taken where every decision is the same and its largest residue difference is no larger than that of the settings in use (4.2 mV at tt, 8.6 mV at ss_cold).
+     - the comparison table in the design notes
+   * - 30
+     - The README's first command (the pressure bench) was run by no row, and the review table named ``convert`` at both ends of the span for finding 23.
+     - minor
+     - The project's row pressure_code runs the pressure bench at 2.5 bar at tt, and every "covered by" line names a run that exists.
+     - ``pressure``
+
