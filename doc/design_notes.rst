@@ -258,6 +258,8 @@ The second deck, ``benches/comparator_trip.sp``, searches the trip point of the 
 
 Without mismatch ``signoff sim signoff/hescap.toml margin --samples 0`` gives 25.14 mV at tt (residues 25.06 and 31.67 mV, trip points −0.17 and +0.13 mV), 25.82 mV at ss_cold and 26.35 mV at ff_hot. The same two decks at reltol 1e-5 (direct ngspice runs of the run folder's decks at tt) give 24.99 mV, so the figure moves by 0.16 mV at the tighter setting, and the reject side by 1.55 mV.
 
+In the ``signoff run signoff/hescap.toml`` of the latest CI run the 30 samples at tt gave a residue margin of 6.58 mV at 3σ (mean 22.11 mV, σ 5.18 mV), every decision right, and 9.86 mV in the worst sample (sample 3). The split of the two residues, half the keep residue less the reject residue, has a mean of −3.70 mV and a σ of 5.70 mV, and the comparator's trip point a σ of 1.44 mV in OUTN − OUTP. The split is an offset and not a placement error of the sensor: sample 3 gives −15.85 mV at VREF 0.9 V and −15.96 mV at 1.1 V, while the residues themselves grow with VREF. In that sample the OTA's input offset is 2.27 mV, and the output common mode stands 7.25 mV under VREFF in precharge, above the plan's 4 mV CMFB term (direct runs of the sample's deck with the precharge levels measured). The same sample with the earlier comparator gives the same split within 0.6 mV, so the split comes from the OTA and its CMFB under mismatch. The residue margin holds, and the CMFB's error over mismatch is the first term to reduce if the margin must grow.
+
 Simulator settings
 ------------------
 
@@ -638,8 +640,8 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - tt, ss_cold, ff_hot
      - 2 to 3 s each
    * - ``comparator``
-     - tt, ss_cold, ff_hot
-     - 5.3 to 5.6 s each
+     - tt, ss_cold, ff_hot, with the ten-step searches and a 5 ns step
+     - about 30 s each, and 5 to 6 minutes for 30 samples
    * - ``drivers``
      - tt, ss_cold, ff_hot
      - 22 s, 44 s, 22 s
@@ -650,8 +652,8 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - tt, ss_cold, ff_hot
      - about 1.8 s each
    * - ``margin``
-     - 30 mismatch samples at tt, in ``signoff run`` (wall time of each run, eight at a time)
-     - 65 to 98 s each, about 42 min in all
+     - 30 mismatch samples at tt and one run at ss_cold and ff_hot, in the latest CI run (wall time of each run, eight at a time)
+     - 96 s a run on average, 51 minutes in all, of which the trip-point deck takes about 8 s a run
    * - ``noise``
      - tt, signoff overhead included
      - 5 s
@@ -671,8 +673,14 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - 20 periods, run outside CI
      - 600 s of analysis at tt, 1,626 s at ss_cold
    * - ``convert``
-     - one conversion at tt, ss_cold, ff_hot, in ``signoff run``
-     - 316 s, 862 s, 285 s of analysis
+     - one conversion after a 3 µs run-up at tt, ss_cold, ff_hot, in the latest CI run
+     - 353 s, 886 s, 348 s of analysis
+   * - ``convert_200k``
+     - as ``convert``, at 200 kHz
+     - 381 s, 1,039 s, 371 s of analysis
+   * - ``pressure``
+     - one conversion at 2.5 bar at tt, in the latest CI run
+     - 377 s of analysis
 
 A trace of the failed Newton solves of the ss_cold ``convert`` run (through a library preloaded into ngspice that wraps the OSDI eval function) found about 380 failed solves in the quiet part of evaluate, each of 100 iterations followed by a cut of the step. They failed on the branch currents of the bench capacitors and of the VREF source, which are now built without branch currents (see the design failures).
 
@@ -698,4 +706,20 @@ A trace of the failed Newton solves of the ss_cold ``convert`` run (through a li
 
 With the fewest conversions that the rows allow (one each in ``convert`` and ``convert_200k``, two each in ``stray`` and ``vref``), the whole-circuit runs took 142 minutes of analysis and ``margin`` and ``range`` 54 more, so CI cannot reach 160 minutes by the number of points alone. The ss_cold runs of the four converting benches took 76 minutes against 31 for their tt runs, so about 45 minutes are the ss_cold ordering. It comes within its budget only once a conversion is cheaper, which needs fewer transitions in sequence after each edge, or once the rule for simulator settings is reviewed against the numerical floor recorded above.
 
-The threshold benches (see Decision thresholds) cut ``stray`` and ``vref`` from 91 minutes of analysis over the three corners, in the CI run above, to 47 minutes of user CPU in ``signoff sim`` runs on a machine loaded by other work. CI has not been run with them yet.
+``bash .ci/run`` on a clean clone of the tree with the threshold benches, the margin command, the extracted fine array and the shorter run-up took 35.6 minutes on eight cores and 184.6 minutes of user CPU, against 160. ngspice's analysis took 1,587 s for ``convert`` (353, 886 and 348 s at tt, ss_cold and ff_hot), 1,791 s for ``convert_200k``, 1,232 s for ``stray``, 1,201 s for ``vref``, 377 s for ``pressure`` and 349 s for ``power``, and the 32 ``margin`` runs and 90 ``range`` runs took 51 and 24 minutes of run time. Per period a whole-circuit or front-end run takes about 2,400 accepted time points, whether the clock is 100 kHz or 200 kHz (29,600 and 29,300 for a conversion of ``convert`` and ``convert_200k`` at tt), and the supply ramp and reset about 2,000.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - ``stray`` and ``vref`` as decision-threshold benches on the front end
+     - 41 minutes of analysis over the three corners in place of 91
+   * - VG held in reset and the first trial 3 µs after the start in place of 10 µs
+     - a run-up of 3 µs in place of 10 µs, but ``convert`` at tt still took 353 s against 316 s in the CI run before, with the larger comparator and the extracted array in it
+   * - The condition of ``stray`` and ``vref`` changed in a reset, in place of two and five settling periods
+     - ``vref`` 20 minutes against 26, ``stray`` unchanged within the load of the machine
+   * - trtol 1 in place of 0.5
+     - not taken: ``power`` at tt differs from the reltol 1e-5 reference by 4.25 mV against 4.21 mV for the settings in use (3.28 against 2.79 mV where the residue is under 300 mV), and took 388 s against 362 s
+
+CI thus stays above its budget by about 25 minutes. The added work of this tree (the trip point in ``margin``, ``margin`` at ss_cold and ff_hot, and the ``pressure`` row) costs about 13 minutes, and ``margin`` alone, at 30 samples of two periods and a run-up each, is the largest item.
