@@ -568,7 +568,7 @@ A hand estimate at tt agrees. The input pair (0.374 mS), the sinks (0.158 mS) an
 CPU time of a conversion
 ------------------------
 
-A conversion must cost at most 2 minutes of CPU at tt. It costs about 5 minutes (316 s of analysis for the one conversion and the 10 µs run-up of ``convert`` at tt in the latest CI run). In ``signoff run signoff/hescap.toml``, with eight runs at a time on this machine, the tt runs of ``convert``, ``stray`` and ``vref`` took 674 to 688 s of analysis for two conversions after a 10 µs run-up, and ``power`` took 336 s for one. On an idle machine the same deck runs about 15 % faster (the first 30 µs of the ``vref`` deck at tt took 76.6 s idle against 88.7 s loaded). Nine tenths of the time goes into evaluating the MOS models: for those 30 µs ngspice spent 60.7 s loading the matrix, 7.3 s factoring and 3.2 s solving it, over 9,405 time points (a quarter of them rejected) and 31,661 iterations. Its 4,016 equations are mostly the internal nodes of about 450 MOS. Most time points fall in the first 200 ns after each CLK edge, where the phase generator, the plate drivers and the comparator switch. The attempts, each measured at tt:
+A conversion must cost at most 2 minutes of CPU at tt. It costs about 6 minutes (353 s of analysis for the one conversion and the 3 µs run-up of ``convert`` at tt in the latest CI run, 316 s with the 10 µs run-up in the CI run before). In ``signoff run signoff/hescap.toml``, with eight runs at a time on this machine, the tt runs of ``convert``, ``stray`` and ``vref`` took 674 to 688 s of analysis for two conversions after a 10 µs run-up, and ``power`` took 336 s for one. On an idle machine the same deck runs about 15 % faster (the first 30 µs of the ``vref`` deck at tt took 76.6 s idle against 88.7 s loaded). Nine tenths of the time goes into evaluating the MOS models: for those 30 µs ngspice spent 60.7 s loading the matrix, 7.3 s factoring and 3.2 s solving it, over 9,405 time points (a quarter of them rejected) and 31,661 iterations. Its 4,016 equations are mostly the internal nodes of about 450 MOS. Most time points fall in the first 200 ns after each CLK edge, where the phase generator, the plate drivers and the comparator switch. The attempts, each measured at tt:
 
 .. list-table::
    :header-rows: 1
