@@ -4,7 +4,7 @@ Hescap decision thresholds with no stray and with 20 pF on each sensor terminal
 econdition condition 0 stray_pf 0 1
 
 * The strays ramp in over 2 us of a reset, and the pairs under 20 pF start in the next period
-.param fine_low=938 coarse_low=811 sensor_settle=0 condition_settle=0
+.param fine_low=938 coarse_low=811
 
 .include include/thresholds.sp
 .end

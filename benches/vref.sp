@@ -5,7 +5,7 @@ econdition condition 0 vref_board 0 1
 
 * VREF steps in 1 us of a reset, which bypasses the filter, and the pairs at 1.1 V start in the
 * next period
-.param fine_low=938 coarse_low=811 sensor_settle=0 condition_settle=0
+.param fine_low=938 coarse_low=811
 
 .include include/thresholds.sp
 .end

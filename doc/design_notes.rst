@@ -427,9 +427,9 @@ After a VREF step from 0.9 to 1.1 V the threshold moves until VREFF has followed
      - under 0.4 mV
      -
 
-The threshold has stopped moving five periods after the step, with VREFF within 1 mV of its final level. The ``vref`` bench first started its pairs at 1.1 V five periods after the step (``condition_settle=5``), and now changes VREF in a reset instead and starts them in the next period. The tt run is the deck as committed, before the merge of the VG hold in reset. The ss_cold run is on the present circuit.
+The threshold has stopped moving five periods after the step, with VREFF within 1 mV of its final level. The ``vref`` bench first started its pairs at 1.1 V five periods after the step, and now changes VREF in a reset instead and starts them in the next period. The tt run is the deck as committed, before the merge of the VG hold in reset. The ss_cold run is on the present circuit.
 
-After the stray step the first period decides wrong and the second is still disturbed (see the design failures). With the 3 µs ramp the residues are back within their scatter from the second period after the step at tt (811.452 for periods 2 and 3, against 811.426 to 811.445 later), so the ``stray`` bench first waited two periods (``condition_settle=2``). It now ramps the strays in a reset and starts its pairs in the next period. With the earlier 0.2 µs ramp the residue of the second period after the step was still 35 mV off at tt and 32 mV at ss_cold, and the third was back within the scatter.
+After the stray step the first period decides wrong and the second is still disturbed (see the design failures). With the 3 µs ramp the residues are back within their scatter from the second period after the step at tt (811.452 for periods 2 and 3, against 811.426 to 811.445 later), so the ``stray`` bench first waited two periods. It now ramps the strays in a reset and starts its pairs in the next period. With the earlier 0.2 µs ramp the residue of the second period after the step was still 35 mV off at tt and 32 mV at ss_cold, and the third was back within the scatter.
 
 The residues of one state scatter from period to period by up to ±5 mV, although the circuit repeats, and the thresholds of one state by up to ±0.02 LSB. The scatter follows the time steps (two decks that differ only in the breakpoints of their trial sources gave residues 4 mV apart in the same period), and it is the numerical floor of the settings in use that the design review's finding on simulator settings records. A shift of a few hundredths of an LSB is therefore at that floor.
 

@@ -2,17 +2,14 @@
 
 .include bench_common.sp
 
-* Trial slots of one clock period, the first at the first rising CLK edge after RST_N. The fine
-* pair and the coarse pair run under the first condition, then the coarse pair and the fine pair
-* under the second. The sensor is the lower code of its pair in fine units, so that the pair's two
-* residues take opposite signs. The sensor changes 0.2 period after a strobe and the condition 0.1
-* period after it, both while EXC is at VSS, and each settles for the given number of periods
-* before the next pair.
+* Trial slots of one clock period each, the first at the first rising CLK edge after RST_N. The
+* fine pair and the coarse pair run under the first condition, then the coarse pair and the fine
+* pair under the second. The sensor is the lower code of its pair in fine units, so that the pair's
+* two residues take opposite signs. It changes 0.2 period after a strobe, while EXC is at VSS, and
+* the condition changes in a reset 0.1 period after a strobe.
 .param period={1/clock_hz}
-.param slot0={t_first} slot1={slot0 + period}
-+ slot2={slot1 + (1 + sensor_settle)*period} slot3={slot2 + period}
-+ slot4={slot3 + (1 + condition_settle)*period} slot5={slot4 + period}
-+ slot6={slot5 + (1 + sensor_settle)*period} slot7={slot6 + period}
+.param slot0={t_first} slot1={slot0 + period} slot2={slot1 + period} slot3={slot2 + period}
++ slot4={slot3 + period} slot5={slot4 + period} slot6={slot5 + period} slot7={slot6 + period}
 + t_switch={slot3 + 0.6*period}
 
 * Hold RST_N low while the condition changes, from 0.05 period after the strobe to one precharge
