@@ -722,4 +722,4 @@ With the fewest conversions that the rows allow (one each in ``convert`` and ``c
    * - trtol 1 in place of 0.5
      - not taken: ``power`` at tt differs from the reltol 1e-5 reference by 4.25 mV against 4.21 mV for the settings in use (3.28 against 2.79 mV where the residue is under 300 mV), and took 388 s against 362 s
 
-A second ``bash .ci/run`` on a clean clone, after the commits that record these figures, took 33.7 minutes and 179.9 minutes of user CPU with every figure the same. CI thus stays above its budget by about 20 minutes. The added work of this tree (the trip point in ``margin``, ``margin`` at ss_cold and ff_hot, and the ``pressure`` row) costs about 13 minutes, and ``margin`` alone, at 30 samples of two periods and a run-up each, is the largest item.
+Two more ``bash .ci/run`` on clean clones, after the commits that record these figures, took 33.7 and 36.3 minutes and 179.9 and 203.3 minutes of user CPU with every figure the same, so the same tree varies by about 12 % in CPU time from run to run on this machine. CI thus stays above its budget by 20 to 43 minutes. The added work of this tree (the trip point in ``margin``, ``margin`` at ss_cold and ff_hot, and the ``pressure`` row) costs about 13 minutes, and ``margin`` alone, at 30 samples of two periods and a run-up each, is the largest item.
