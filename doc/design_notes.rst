@@ -225,7 +225,7 @@ Each failure is kept with its cause and its fix.
 #. Every whole-circuit transient stopped with "timestep too small", either 1 to 1.5 ns into a CLK fall or at an internal edge, with trouble at node VREF. Loads on the comparator's nets, d_cosim's delay and irreversible flag, trtol 7, KLU, rshunt, gmin, chgtol, abstol, maxord 2, reltol 1e-3, a 20 ns or 50 ns maximum step, fixed bench capacitors, a fixed fine unit and removing the SAR did not cure it, and neither did itl4 of 3, 5, 30 or 100. With ``set ngdebug`` ngspice reports "non-convergence, node vref is nan" at every retry, VREF being the first node that no source fixes. Trapping the first invalid floating-point operation in ngspice (gdb with FE_INVALID enabled) showed its cause. The trial step had grown to 2 ns on the slow 5 ns CLK edge before the phase generator switched, and the whole cascade behind it (phase generator, EXC driver, the fourteen plate drivers) fell into one step. The kit's MOS models, loaded through OSDI, limit no Newton step, so in that step the iterate of the small internal nets of the plate drivers ran to 5·10⁵ V, VREF to 138 V, and PSP103 took the logarithm of −14.1 in the hv PMOS MB5 of the OTA. The solution became NaN, and since ngspice retries a cut step from the last iterate the NaN never left. The same happened with the iterate of the OTA's replica bias nodes during the 10 µs supply ramp (a 33 ns trial step at AVDD 1.5 V) and at the timer-driven EXC edge in ``margin`` (a 7.8 ns trial step). Three changes cure it. The bench clock and reset take 100 ps edges, as from a standard-cell buffer, and the trial code of ``margin`` does the same. The whole-circuit and ``margin`` benches ramp their supplies in 200 ns with RST_N low, in place of 10 µs, since start-up over a slow ramp is the ``startup`` bench's. An operating point at full supply served as well until the CMFB's own phase generator came in, and then it no longer converged at tt. trtol is 0.5 in place of the 1 that ngspice sets when XSPICE devices are present, so that the step is already small when an internal timer sets off a cascade. With the fast edges alone 4 of 18 ``margin`` runs (six mismatch samples at each corner) still stopped, two in the supply ramp and two at an internal edge. trtol 0.5 or 0.3 made all four run. With trtol 0.5 a further sample (sample 1 at tt) still stopped in the 10 µs supply ramp, and a start without the slow ramp made it run.
 
    trtol 0.5 was measured against trtol 1 on the ``power`` deck at tt (reltol 1e-4, gear, one conversion after the run-up, twelve strobes). The residue OUTP − OUTN at the strobes differs by up to 5.4 mV where the residue is 0.47 V and by 0.04 to 1.65 mV at the fine strobes, so it misses the 1 mV agreement that a change of simulator setting must show. Between trtol 0.5 and 0.3 the residues still differ by up to 2.5 mV, and between trtol 1 and 0.3 by up to 7.0 mV, which is the numerical error of the reltol 1e-4 run itself rather than of the new setting. A rerun of ``power`` at tt on the present circuit, with the residues saved, gives differences of 0.04 to 1.85 mV between trtol 1 and 0.5 over the eleven strobes, the largest at the eighth, still above the 1 mV. trtol 0.5 is kept because it is a tightening, needed for the runs to finish, and it costs 20 % more CPU (326 s against 272 s for that deck).
-#. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. The decks keep reltol 1e-4.
+#. reltol 1e-3 was tried three times for speed. With gear on the first cut it halved the time points, but the residue at the first strobe differed from the reltol 1e-4 run by 6.7 mV, against the 1 mV allowed, and later runs with it stopped during the supply ramp and at reset release. With trap it stopped 115 ns after reset release. reltol stays at 1e-4 or tighter (7e-5 now, see Simulator settings).
 
 #. The ``range`` bench cost 84 minutes of one CI run (90 runs of 46 to 110 s), although its step was not the cause: a 50 ns maximum step saved 7 s and moved fine bit 0 by 0.4 %. Of the 12,151 time points of a run, about 10,000 follow the 56 edges of EXC and the trial bits, since both EXC edges of every window switch the EXC driver and all fourteen plate drivers. The bench now raises EXC once and releases the trial bits one after another, 0.3 µs apart, so that each edge switches one driver and its plate stays at VSS. A run takes 3,073 points and 12.4 s in place of 50 s at tt. The count is also read as its difference from the VG level, because a measure keeps seven digits and the count's 1 V level cost the small bits 20 aC of resolution. With reltol 1e-5, where both methods have settled, every coarse segment and the fine full scale agree within 0.01 % between the two benches, fine_fs_ratio within 0.003 %, and each fine bit within 53 aC. The first method moves its fine bits by up to 82 aC by itself when only its time step goes from 5 ns to 2 ns. At reltol 1e-4 the fine full scale of the new bench is 0.012 % below the first method at tt and 0.005 % at ss_cold (no mismatch, ``signoff sim`` and direct ngspice runs of both decks).
 #. The ``noise`` bench needs evaluate as a DC operating point. A 1 PΩ resistor from OUTP to VG in place of the open reset switch let the pA of gmin on VG hold OUTP 1.2 V above VG, with the OTA at its rail, and any smaller resistor (1 GΩ down to 1 Ω) or an inductor left Newton without a solution. The bench now pins VG, OUTP and OUTN to the precharge level and VCTRL to VBN, each through 1 PH, and holds VREFF at VREFC through 1 TΩ.
@@ -263,7 +263,7 @@ In the ``signoff run signoff/hescap.toml`` of the latest CI run the 30 samples a
 Simulator settings
 ------------------
 
-A simulator setting is taken only where every decision of one conversion agrees with a converged reference and its largest residue difference from that reference is no larger than that of the settings in use. The reference is the ``power`` deck (463.55 units, the first conversion after RST_N) with reltol 1e-5 and every other setting as in CI, and the residue OUTP − OUTN is read 2 ns before each of its eleven strobes (direct ngspice runs of the deck that ``signoff sim signoff/hescap.toml power`` wrote, with the measures added).
+A simulator setting is taken only where every decision of one conversion agrees with a converged reference and its largest residue difference from that reference is no larger than that of the settings it replaces. The reference is the ``power`` deck (463.55 units, the first conversion after RST_N) with reltol 1e-5 and every other setting as in CI, and the residue OUTP − OUTN is read 2 ns before each of its eleven strobes (direct ngspice runs of the deck that ``signoff sim signoff/hescap.toml power`` wrote, with the measures added, four to ten runs at a time on this machine).
 
 .. list-table::
    :header-rows: 1
@@ -273,21 +273,69 @@ A simulator setting is taken only where every decision of one conversion agrees 
      - Largest residue difference
      - Where the residue is under 300 mV
      - Decisions
-     - CPU time
+     - Accepted time points, CPU time
    * - tt
-     - in use: gear, reltol 1e-4, trtol 0.5
+     - earlier: gear, reltol 1e-4, trtol 0.5
      - 4.21 mV (seventh strobe, at 500 mV)
      - 2.79 mV
      - all eleven as the reference
-     - 301 s against 537 s
+     - 29,445, 446 s against 729 s for the reference
+   * - tt
+     - in use: reltol 7e-5, pivtol 1e-15
+     - 3.05 mV (seventh strobe)
+     - 1.66 mV
+     - all eleven as the reference
+     - 32,953, 383 s
+   * - tt
+     - pivtol 1e-15 alone
+     - 3.55 mV (seventh strobe)
+     - 3.25 mV
+     - all eleven as the reference
+     - 29,453, 346 s
+   * - tt
+     - reltol 7e-5, chgtol 1e-13
+     - 3.95 mV (first strobe)
+     - 3.31 mV
+     - all eleven as the reference
+     - 17,423, 303 s
+   * - tt
+     - chgtol 1e-13, alone or with reltol 5e-5
+     - stopped with "timestep too small" at 53.1 µs and 73.1 µs, 115 ns after a CLK rise
+     -
+     -
+     -
    * - ss_cold
-     - in use
+     - earlier
      - 8.61 mV (first strobe, at 750 mV)
      - 3.61 mV
      - all eleven as the reference
-     - 745 s against 1,370 s
+     - 30,106, 980 s against 1,658 s for the reference
+   * - ss_cold
+     - in use: reltol 7e-5, pivtol 1e-15
+     - 6.88 mV (seventh strobe)
+     - 1.99 mV
+     - all eleven as the reference
+     - 33,762, 377 s
+   * - ss_cold
+     - pivtol 1e-15 alone
+     - 508 mV (ninth strobe)
+     - 508 mV
+     - the eighth differs (−0.84 mV in the reference), and the trials after it
+     - 30,106, 340 s
+   * - ss_cold
+     - reltol 5e-5, chgtol 1e-13
+     - 8.98 mV (ninth strobe)
+     - 8.98 mV
+     - all eleven as the reference
+     - 19,915, 724 s
+   * - ss_cold
+     - chgtol 1e-13, alone or with reltol 7e-5
+     - stopped with "timestep too small" at 23.1 µs, 140 ns after a CLK rise
+     -
+     -
+     -
 
-The strobe 0.05 LSB from its threshold reads +2.22 mV against +0.60 mV at tt and −0.95 mV against −0.84 mV at ss_cold. These differences set the resolution of every figure read from a residue, about 0.03 LSB at tt. pivtol 1e-20 and rshunt 1e12 miss this rule at ss_cold by the review's own runs (11.77 mV, and a residue next to its threshold moved by about 50 mV), so they are not used, and trtol 0.5 is kept as a tightening that every run needs (see the design failures).
+The strobe 0.05 LSB from its threshold reads +0.60 mV in the reference at tt and −0.84 mV at ss_cold, so any setting moves it by more than its size and only a setting closer to the reference keeps it reliably. pivtol 1e-15 gives the ss_cold matrix 2,251 fill-ins against 18,569, as at tt (2,211), and cuts that corner's run to about a third. Alone it changes the decision next to its threshold at ss_cold, and with reltol 7e-5 it lies closer to the reference than the earlier settings at both corners, so the sign-off uses gear, reltol 7e-5, trtol 0.5 and pivtol 1e-15. It costs about 12 % more time points at tt and ff_hot. chgtol 1e-13 halves the time points but lets the step grow on the slow RC node of the phase generator, so the cascade behind EV starts with a long step and the run stops. The ``range`` deck gives 1.10346 for ``fine_fs_ratio`` at tt with the settings in use, 1.10347 with the earlier ones and 1.10353 at reltol 1e-5, and at ss_cold 1.10346, 1.10347 and 1.10346, with its ss_cold run at 12 s against 24 s. These differences set the resolution of every figure read from a residue, about 0.03 LSB. rshunt 1e12 is not used, because it moves a residue next to its threshold by about 50 mV, and trtol 0.5 is kept as a tightening that every run needs (see the design failures).
 
 Crossed corners
 ---------------
@@ -594,7 +642,7 @@ A conversion must cost at most 2 minutes of CPU at tt. It costs about 6 minutes 
 
 The step is set by the truncation error of the small charges. With trtol 0.5 a second trtol of 5 or an itl4 of 40 left the time points of ``margin`` at tt unchanged (6,300 accepted, 2,353 rejected), while chgtol 1e-13 halved them. Each logic transition thus costs about 20 to 35 time points whatever its speed, because the allowed error on a node of a few femtofarads is fixed and a slower edge only lengthens the steps in proportion. The points of an event follow from the number of transitions that switch one after another. At the strobe of ``margin`` (CLK fall at 15 µs) 25 transitions run in sequence over 5.4 ns and take about 470 time points: the phase generator's clock buffer and STB, the comparator's latch and RDY, the phase generator's EV, the EXC driver's break-before-make and the plate drivers' GATE_DOWN, RELEASE and GATE_UP. The CLK rise costs about 190 points for the hold switch and its level shifter, the opening of the reset switch about 290 (its level shifter and the OTA's three ordered CMFB phases), and the rise of EV with EXC and the plates about 270. A conversion gets markedly cheaper only with fewer transitions in sequence after each edge, which is a change of the phase sequence and not of one block.
 
-At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. The residues differ by the same amounts 2 ns, 20 ns and 200 ns before each strobe as at the strobe itself (2.80 against 2.83 mV at the first strobe, 5.50 against 5.20 mV at the sixth, in reruns of ``power`` at tt with the residues saved), so the difference lies in the settled residue and not in the timing of the strobe. The same holds for trtol 1 against 0.5 (1.53 and 1.58 mV at the first strobe, 1.73 and 1.84 mV at the sixth). A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor. The order is taken at the first Newton iteration of the operating point at zero supply, where every MOS is off and each node holds only the leakage of the channels on it. At −40 °C in the ss models those are below pivtol (1e-13 S), so the solver cannot pivot on the diagonal. The cause is spread over the whole circuit: a 1 TΩ resistor to ground on every internal net of one cell type restores the order only in part (6,187 fill-ins for the plate drivers, 13,635 for the OTA, 17,563 for the level shifters, against 2,261 with pivtol 1e-15), and a supply that starts at 30 %, 60 % or 100 % of its value made it worse (about 129,000 fill-ins and a 285 s operating point).
+At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. The residues differ by the same amounts 2 ns, 20 ns and 200 ns before each strobe as at the strobe itself (2.80 against 2.83 mV at the first strobe, 5.50 against 5.20 mV at the sixth, in reruns of ``power`` at tt with the residues saved), so the difference lies in the settled residue and not in the timing of the strobe. The same holds for trtol 1 against 0.5 (1.53 and 1.58 mV at the first strobe, 1.73 and 1.84 mV at the sixth). A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor. The order is taken at the first Newton iteration of the operating point at zero supply, where every MOS is off and each node holds only the leakage of the channels on it. At −40 °C in the ss models those are below pivtol (1e-13 S), so the solver cannot pivot on the diagonal. The cause is spread over the whole circuit: a 1 TΩ resistor to ground on every internal net of one cell type restores the order only in part (6,187 fill-ins for the plate drivers, 13,635 for the OTA, 17,563 for the level shifters, against 2,261 with pivtol 1e-15), and a supply that starts at 30 %, 60 % or 100 % of its value made it worse (about 129,000 fill-ins and a 285 s operating point). Against the converged reference of Simulator settings, pivtol 1e-15 with reltol 7e-5 lies closer than the earlier settings at tt and ss_cold, and it is now in use.
 
 Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts one point (n + 0.05 units at the boundary from coarse code 6 to 7, right after RST_N), and ``convert_200k`` the point n − 0.05 units. The point n − 0.05 units at 100 kHz, the second coarse boundary, both ends of the span and the point past the span are left out. These are the fewest conversions that the rows allow. ``stray`` and ``vref`` no longer convert, because they measure decision thresholds on the front end (see Decision thresholds), and CI still stays above its budget (see below).
 
