@@ -243,6 +243,7 @@ Each failure is kept with its cause and its fix.
 
 
 #. The first ``stray`` threshold bench tried the coarse pair under 20 pF in the period right after the stray step, and trial code 811 was rejected. The bench strays, switched onto VG and EXC in 0.2 µs of precharge, draw 20 pC from VG faster than the OTA can supply it through the closed reset switch. The next residue was 3.15 V at tt (2.68 V at ss_cold), and the one after it 31 mV in place of about 66 mV. Over a 3 µs ramp VG still sagged by 107 mV and was 16 mV short when the reset switch opened, so the first residue was 1.46 V, and the common-mode error left in the next precharge (3.5 mV) was gone a period later. The strays first ramped in over 3 µs and the pairs under 20 pF started two periods after the step. They now ramp in over 2 µs while RST_N is held low, which holds VG at its reference, and the pairs start in the next period. A stray does not step in use, so the converter is unchanged.
+#. The first CI run with reltol 7e-5 and pivtol 1e-15 failed: ``convert`` at ff_hot stopped with "timestep too small" (a step of 2.5·10⁻¹⁹ s) at 63.0 µs, the seventh CLK rise, at the clock source's breakpoint and before any node had moved. The same stop came in ``power`` at ff_hot (which CI runs at tt alone) with reltol 1e-4 and with the reltol 1e-5 reference, so it was not a matter of the settings. itl4 of 20 or 40 did not cure it, nor did pivtol 3e-15 or 1e-16 or reltol 8e-5, while pivrel 5e-3 or 1e-2, reltol 6e-5, a clock 1.7 ns later, 200 ps clock edges, a clock from an explicit PWL source and 5 fF on KEEP each ran through (direct ngspice runs of the decks that ``signoff sim`` wrote). Where ngspice named a node it was VREF, TRK_H or TRK_HB. KEEP, the comparator's output to the SAR, had no capacitance but the drain junctions of the comparator's output inverter, because the SAR's input in the benches is a bridge without load, and the trial code lines and the two bias lines had no wire load either, since no leaf schematic holds them. Each of these nets now carries an estimated 5 fF in ``hescap_analog``. With them ``convert`` at ff_hot runs through with reltol 7e-5 and pivtol 1e-15 or 1e-16 and with pivtol 1e-15 alone, and ``power`` at ff_hot with reltol 1e-4. The loads changed the reference residues as well, so the settings were compared again (see Simulator settings).
 
 Conversions on transistors
 --------------------------
@@ -263,7 +264,96 @@ In the ``signoff run signoff/hescap.toml`` of the latest CI run the 30 samples a
 Simulator settings
 ------------------
 
-A simulator setting is taken only where every decision of one conversion agrees with a converged reference and its largest residue difference from that reference is no larger than that of the settings it replaces. The reference is the ``power`` deck (463.55 units, the first conversion after RST_N) with reltol 1e-5 and every other setting as in CI, and the residue OUTP − OUTN is read 2 ns before each of its eleven strobes (direct ngspice runs of the deck that ``signoff sim signoff/hescap.toml power`` wrote, with the measures added, four to ten runs at a time on this machine).
+A simulator setting is taken only where every decision of one conversion agrees with a converged reference and its largest residue difference from that reference is no larger than that of the settings it replaces. The reference is the ``power`` deck (463.55 units, the first conversion after RST_N) with reltol 1e-5 and every other setting as in CI, and the residue OUTP − OUTN is read 2 ns before each of its eleven strobes (direct ngspice runs of the deck that ``signoff sim signoff/hescap.toml power`` wrote, with the measures added, four to twelve runs at a time on this machine, so the CPU times compare only roughly).
+
+The table below is that comparison on the present circuit, with the wire loads of KEEP, the trial code and the bias lines (see the design failures), which moved the reference's residues by up to 3.4 mV at tt and turned its eighth decision at ss_cold (−0.84 mV before, +0.39 mV now).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - Largest residue difference
+     - Where the residue is under 300 mV
+     - Decisions
+     - Accepted time points, CPU time
+
+   * - tt
+     - reference: reltol 1e-5
+     - 
+     - 
+     - 
+     - 61,207, 697 s
+   * - tt
+     - earlier: gear, reltol 1e-4, trtol 0.5
+     - 4.62 mV (seventh strobe, at 498 mV)
+     - 2.12 mV
+     - all eleven as the reference
+     - 29,490, 370 s
+   * - tt
+     - pivtol 1e-15 alone
+     - 4.62 mV (seventh strobe)
+     - 2.50 mV
+     - all eleven as the reference
+     - 29,496, 332 s
+   * - tt
+     - reltol 7e-5, pivtol 1e-15
+     - 4.63 mV (first strobe, at 748 mV)
+     - 3.81 mV
+     - all eleven as the reference
+     - 33,001, 421 s
+   * - tt
+     - in use: reltol 7e-5, pivtol 1e-16
+     - 4.63 mV (first strobe), the same run as with pivtol 1e-15
+     - 3.81 mV
+     - all eleven as the reference
+     - 33,001, 362 s
+   * - tt
+     - reltol 6e-5, pivtol 1e-15
+     - 500 mV (ninth strobe)
+     - 500 mV
+     - the eighth differs (+2.25 mV in the reference), and the trials after it
+     - 34,632, 380 s
+   * - ss_cold
+     - reference: reltol 1e-5
+     - 
+     - 
+     - 
+     - 62,583, 1,709 s
+   * - ss_cold
+     - earlier
+     - 498 mV (ninth strobe)
+     - 498 mV
+     - the eighth differs (+0.39 mV in the reference), and the trials after it
+     - 30,128, 905 s, 18,563 fill-ins
+   * - ss_cold
+     - pivtol 1e-15 alone
+     - 494 mV (ninth strobe)
+     - 494 mV
+     - the eighth differs, and the trials after it
+     - 30,107, 339 s
+   * - ss_cold
+     - reltol 7e-5, pivtol 1e-15
+     - 499 mV (ninth strobe)
+     - 499 mV
+     - the eighth differs, and the trials after it
+     - 33,730, 424 s
+   * - ss_cold
+     - in use: reltol 7e-5, pivtol 1e-16
+     - 4.11 mV (sixth strobe, at −501 mV)
+     - 2.38 mV
+     - all eleven as the reference
+     - 33,755, 363 s, 2,233 fill-ins
+   * - ss_cold
+     - reltol 6e-5, pivtol 1e-15
+     - 6.38 mV (sixth strobe)
+     - 4.32 mV
+     - all eleven as the reference
+     - 35,445, 380 s
+
+On this circuit the eighth strobe, the one 0.05 LSB from its threshold, reads +2.25 mV in the reference at tt and +0.39 mV at ss_cold, inside the few millivolts by which every one of these settings moves a residue. The earlier settings and pivtol 1e-15, with or without reltol 7e-5, decide it wrong at ss_cold, and reltol 6e-5 at tt. Of the settings tried only reltol 7e-5 with pivtol 1e-16 keeps all eleven decisions at both corners. At tt its run is the same as with pivtol 1e-15, the settings it replaces, and 0.013 mV further from the reference at the worst strobe than the earlier reltol 1e-4 (4.635 against 4.622 mV), a difference far inside the floor. The sign-off therefore uses gear, reltol 7e-5, trtol 0.5 and pivtol 1e-16. With it ``convert`` at ff_hot converts 812.05 units to 812 (direct ngspice run of the deck that ``signoff sim`` wrote).
+
+Before the wire loads the same comparison gave the table below. Other settings were tried on that circuit as well, each at tt and ss_cold against the references of this table: reltol 6e-5 with pivtol 1e-15 gave 4.99 and 7.48 mV; pivrel 5e-3 or 1e-2 with reltol 7e-5 and pivtol 1e-15 gave 3.58 mV at tt and decided the eighth strobe wrong at ss_cold; reltol 6e-5 with pivtol 1e-15 and pivrel 1e-2 gave 4.80 and 6.81 mV; pivtol 3e-15 and 1e-16 with reltol 7e-5 gave the same run as pivtol 1e-15 at tt and 5.51 and 3.81 mV at ss_cold; reltol 6.5e-5 with pivtol 1e-15 gave 5.79 and 6.23 mV; reltol 8e-5 with pivtol 1e-15 decided the eighth strobe wrong at tt. With reltol 7e-5 and pivtol 1e-15, 3e-15 or 1e-16, and with reltol 8e-5, ``convert`` stopped at ff_hot (see the design failures).
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +371,7 @@ A simulator setting is taken only where every decision of one conversion agrees 
      - all eleven as the reference
      - 29,445, 446 s against 729 s for the reference
    * - tt
-     - in use: reltol 7e-5, pivtol 1e-15
+     - reltol 7e-5, pivtol 1e-15 (then in use)
      - 3.05 mV (seventh strobe)
      - 1.66 mV
      - all eleven as the reference
@@ -311,7 +401,7 @@ A simulator setting is taken only where every decision of one conversion agrees 
      - all eleven as the reference
      - 30,106, 980 s against 1,658 s for the reference
    * - ss_cold
-     - in use: reltol 7e-5, pivtol 1e-15
+     - reltol 7e-5, pivtol 1e-15 (then in use)
      - 6.88 mV (seventh strobe)
      - 1.99 mV
      - all eleven as the reference
@@ -335,7 +425,7 @@ A simulator setting is taken only where every decision of one conversion agrees 
      -
      -
 
-The strobe 0.05 LSB from its threshold reads +0.60 mV in the reference at tt and −0.84 mV at ss_cold, so any setting moves it by more than its size and only a setting closer to the reference keeps it reliably. pivtol 1e-15 gives the ss_cold matrix 2,251 fill-ins against 18,569, as at tt (2,211), and cuts that corner's run to about a third. Alone it changes the decision next to its threshold at ss_cold, and with reltol 7e-5 it lies closer to the reference than the earlier settings at both corners, so the sign-off uses gear, reltol 7e-5, trtol 0.5 and pivtol 1e-15. It costs about 12 % more time points at tt and ff_hot. chgtol 1e-13 halves the time points but lets the step grow on the slow RC node of the phase generator, so the cascade behind EV starts with a long step and the run stops. The ``range`` deck gives 1.10346 for ``fine_fs_ratio`` at tt with the settings in use, 1.10347 with the earlier ones and 1.10353 at reltol 1e-5, and at ss_cold 1.10346, 1.10347 and 1.10346, with its ss_cold run at 12 s against 24 s. These differences set the resolution of every figure read from a residue, about 0.03 LSB. rshunt 1e12 is not used, because it moves a residue next to its threshold by about 50 mV, and trtol 0.5 is kept as a tightening that every run needs (see the design failures).
+The strobe 0.05 LSB from its threshold reads +0.60 mV in the reference at tt and −0.84 mV at ss_cold, so any setting moves it by more than its size and only a setting closer to the reference keeps it reliably. pivtol 1e-15 gives the ss_cold matrix 2,251 fill-ins against 18,569, as at tt (2,211), and cuts that corner's run to about a third. Alone it changes the decision next to its threshold at ss_cold, and with reltol 7e-5 it lies closer to the reference than the earlier settings at both corners, so the sign-off then used gear, reltol 7e-5, trtol 0.5 and pivtol 1e-15. It costs about 12 % more time points at tt and ff_hot. chgtol 1e-13 halves the time points but lets the step grow on the slow RC node of the phase generator, so the cascade behind EV starts with a long step and the run stops. The ``range`` deck gives 1.10346 for ``fine_fs_ratio`` at tt with the settings in use, 1.10347 with the earlier ones and 1.10353 at reltol 1e-5, and at ss_cold 1.10346, 1.10347 and 1.10346, with its ss_cold run at 12 s against 24 s. These differences set the resolution of every figure read from a residue, about 0.03 LSB. rshunt 1e12 is not used, because it moves a residue next to its threshold by about 50 mV, and trtol 0.5 is kept as a tightening that every run needs (see the design failures).
 
 Crossed corners
 ---------------
@@ -769,5 +859,7 @@ With the fewest conversions that the rows allow (one each in ``convert`` and ``c
      - ``vref`` 20 minutes against 26, ``stray`` unchanged within the load of the machine
    * - trtol 1 in place of 0.5
      - not taken: ``power`` at tt differs from the reltol 1e-5 reference by 4.25 mV against 4.21 mV for the settings in use (3.28 against 2.79 mV where the residue is under 300 mV), and took 388 s against 362 s
+   * - reltol 7e-5 with pivtol 1e-15, which orders the ss_cold matrix as at tt (see Simulator settings)
+     - 143.4 minutes of CPU on a clean clone, but ``convert`` stopped at ff_hot (see the design failures), so that run failed
 
 Two more ``bash .ci/run`` on clean clones, after the commits that record these figures, took 33.7 and 36.3 minutes and 179.9 and 203.3 minutes of user CPU with every figure the same, so the same tree varies by about 12 % in CPU time from run to run on this machine. CI thus stays above its budget by 20 to 43 minutes. The added work of this tree (the trip point in ``margin``, ``margin`` at ss_cold and ff_hot, and the ``pressure`` row) costs about 13 minutes, and ``margin`` alone, at 30 samples of two periods and a run-up each, is the largest item.

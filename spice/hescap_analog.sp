@@ -40,4 +40,25 @@ xhalf_clear HALF RS_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 * capacitor array and its drivers
 xpca AVDD VSS VREF VG RELEASE SINK_N FT0 FT1 FT2 FT3 FT4 FT5 FT6 SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 pca
 
+* Estimated wire loads of the nets that no leaf schematic holds: KEEP from the comparator to the
+* SAR, the trial code from the SAR to the plate drivers, and the two bias lines. KEEP had only the
+* drain junctions of the comparator's output inverter, and the ff_hot runs stopped at a CLK rise.
+xcw_keep KEEP VSS cparasitic C=5f
+xcw_ft0 FT0 VSS cparasitic C=5f
+xcw_ft1 FT1 VSS cparasitic C=5f
+xcw_ft2 FT2 VSS cparasitic C=5f
+xcw_ft3 FT3 VSS cparasitic C=5f
+xcw_ft4 FT4 VSS cparasitic C=5f
+xcw_ft5 FT5 VSS cparasitic C=5f
+xcw_ft6 FT6 VSS cparasitic C=5f
+xcw_seg0 SEG0 VSS cparasitic C=5f
+xcw_seg1 SEG1 VSS cparasitic C=5f
+xcw_seg2 SEG2 VSS cparasitic C=5f
+xcw_seg3 SEG3 VSS cparasitic C=5f
+xcw_seg4 SEG4 VSS cparasitic C=5f
+xcw_seg5 SEG5 VSS cparasitic C=5f
+xcw_seg6 SEG6 VSS cparasitic C=5f
+xcw_iota IOTA VSS cparasitic C=5f
+xcw_icmp ICMP VSS cparasitic C=5f
+
 .ends hescap_analog
