@@ -237,7 +237,7 @@ Each failure is kept with its cause and its fix.
 #. With the extracted fine array, ``range`` at ss_cold missed fine_overlap in 27 of 30 samples (1.09859 worst). The coarse segments' estimated coupling was a kit cparasitic, which the wcs corner scales by 1.1, while the extracted fine wiring keeps one value at every corner, so each coarse step grew by 4.1 fF against 116 fine units. Each estimated load of the coarse array is now divided by cap_cpara, so that it follows the extraction. The worst sample at ss_cold is now 1.10201.
 #. The first trials after reset decided wrong at ss_cold. While RST_N was low the OTA alone charged VG's 36 pF with about its reference current, so VG stood at 0.817 V against VREFF at 0.897 V when RST_N rose at 6 µs, and the CMFB preset stored that state. The output common mode was 37 mV under VREFF at the first strobe and 9.5 mV at the second, and ``margin`` at ss_cold without mismatch gave a keep residue of −14.9 mV, a wrong decision. A switch of two 0.5 µm hv NMOS fingers (``xvg_preset`` in ``hescap_analog``) now holds VG at VREFC, the filter's reference node, while RST_N is low, as the filter itself is bypassed. At ss_cold VG, VREFF, OUTP and OUTN then stand within 0.5 mV of one another 1.5 µs after the supply ramp, the common mode is 1.6 mV over VREFF after the release, −0.1 mV at the first strobe and −2.1 mV at the second (direct ngspice run of the ``margin`` deck at ss_cold with its waveforms written). ``margin`` without mismatch now gives 25.8 mV at ss_cold and 26.4 mV at ff_hot (``signoff sim signoff/hescap.toml margin --corner C --samples 0``), and both are rows of the project's own configuration.
 #. Once VG was held through the reset, the run-up of every whole-circuit and ``margin`` bench was shortened. RST_N now rises at 2 µs, 1.8 µs after the 200 ns supply ramp, and CLK stays low until its first rise at 3 µs, one microsecond of precharge after the release, in place of a release at 6 µs and a first rise at 10 µs with CLK running through the reset.
-#. The comparator's trip point had σ = 3.9 mV at tt and 4.8 mV at ff_hot in OUTN − OUTP over 30 samples, so |mean| + 3σ was 12 to 15 mV against the plan's 10 mV. The latch dominated: its cross-coupled pairs of 0.4 and 0.45 µm² have σ(ΔVt) of 10 and 15 mV, which reached the input through a preamplifier gain of 4.6. The preamplifier's loads are now 600 µm of rppd (about 280 kΩ) in place of 300 µm, so its gain is 9.2 at tt, 11.6 at ss_cold and 7.5 at ff_hot with its outputs near 0.8 V, and the latch's pairs are four times larger (2 µm by 0.8 and 0.9 µm) with its input pair twice as wide. Over 30 samples σ is now 1.45, 1.22 and 1.81 mV at tt, ss_cold and ff_hot, and |mean| + 3σ at most 5.5 mV, of which the preamplifier's input pair gives about 1.07 mV of σ and the latch about 1 mV. The larger latch kicked AP and AN to −0.32 V at its reset, so their capacitors went from 165 to 294 fF, which holds them within 0.27 V of VSS at every corner. The decision takes 1.8 ns at tt and 4.0 ns at most at ss_cold.
+#. The comparator's trip point had σ = 3.9 mV at tt and 4.8 mV at ff_hot in OUTN − OUTP over 30 samples, so \|mean\| + 3σ was 12 to 15 mV against the plan's 10 mV. The latch dominated: its cross-coupled pairs of 0.4 and 0.45 µm² have σ(ΔVt) of 10 and 15 mV, which reached the input through a preamplifier gain of 4.6. The preamplifier's loads are now 600 µm of rppd (about 280 kΩ) in place of 300 µm, so its gain is 9.2 at tt, 11.6 at ss_cold and 7.5 at ff_hot with its outputs near 0.8 V, and the latch's pairs are four times larger (2 µm by 0.8 and 0.9 µm) with its input pair twice as wide. Over 30 samples σ is now 1.45, 1.22 and 1.81 mV at tt, ss_cold and ff_hot, and \|mean\| + 3σ at most 5.5 mV, of which the preamplifier's input pair gives about 1.07 mV of σ and the latch about 1 mV. The larger latch kicked AP and AN to −0.32 V at its reset, so their capacitors went from 165 to 294 fF, which holds them within 0.27 V of VSS at every corner. The decision takes 1.8 ns at tt and 4.0 ns at most at ss_cold.
 #. KEEP floated while the strobe was low, since both of the latch's pull-downs on SN and RN were off, and it sagged from 1.08 V to 0.84 V within 2.5 µs at ff, 2.7 V, 85 C. Two long minimum lv NMOS, cross-coupled from SN and RN to VSS, now hold the low side, and ``comparator`` reads KEEP unchanged from the end of each strobe to the next at every corner.
 #. The comparator bench's trip-point search spanned ±3.94 mV and so printed a larger offset as the end of its reach. It now searches ten steps from 32 mV, so that it reaches ±63.9 mV, and stops with an error where a search ends at its reach. Three ways of making the halving step each stopped some mismatch samples with "timestep too small" at a strobe edge: a behavioural source that computed the step from time, one PWL source repeating the steps, and a behavioural current that cleared the search capacitor before each search. The windows are now ten pulse sources in series, one a step, and a search starts where the last one ended. Even so the strobe edges of some searches converged only with a 5 ns step (at ff_hot the nominal run stopped at 137.5 µs with a 10 ns or 20 ns step), so the bench runs with a 5 ns step.
 
@@ -248,7 +248,7 @@ Each failure is kept with its cause and its fix.
 Conversions on transistors
 --------------------------
 
-In the ``signoff run signoff/hescap.toml`` of the latest CI run (schematic, gear, reltol 1e-4, trtol 0.5) every whole-circuit conversion ran to the end at all three corners. ``convert`` converted 812.05 units, in the first conversion after RST_N, to 812, an error of 0.05 LSB, and ``convert_200k`` converted 811.95 units to 812. ``stray`` and ``vref``, which then still converted 812.45 units under each of their two conditions, gave 812 under both, a shift of 0 LSB. They now measure decision thresholds instead (see below). In earlier runs, when ``convert`` still converted 811.95 and 812.05 units, its ss_cold run stopped with "timestep too small" at 155 µs, in its second conversion, until the phase generator's RC stages were sharpened (see the design failures). ``power`` gave 0.256 mW at tt, and ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
+In the ``signoff run signoff/hescap.toml`` of the latest CI run (schematic with the extracted fine array, gear, reltol 7e-5, trtol 0.5, pivtol 1e-16) every whole-circuit conversion ran to the end at all three corners. ``convert`` converted 812.05 units, in the first conversion after RST_N, to 812, an error of 0.05 LSB, and ``convert_200k`` converted 811.95 units to 812. ``stray`` and ``vref``, which then still converted 812.45 units under each of their two conditions, gave 812 under both, a shift of 0 LSB. They now measure decision thresholds instead (see below). In earlier runs, when ``convert`` still converted 811.95 and 812.05 units, its ss_cold run stopped with "timestep too small" at 155 µs, in its second conversion, until the phase generator's RC stages were sharpened (see the design failures). ``power`` gave 0.256 mW at tt, and the ``pressure`` row converted the bench sensor at 2.5 bar, 367.53 units, to 367. Before the fine array was drawn, ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
 
 Residue margin
 --------------
@@ -257,9 +257,9 @@ Residue margin
 
 The second deck, ``benches/comparator_trip.sp``, searches the trip point of the comparator cell at each of those two common modes, ten strobes a search reaching ±63.9 mV, and the command stops with an error where a search ends at its reach. Since a bit is kept when OUTN − OUTP exceeds the trip point, the keep residue is reduced by half the trip point and the reject residue raised by it, and the smaller of the two is ``residue_margin_mv``. A wrong decision in the front end counts as a negative margin whatever the residues. Note that the comparator cell of the second deck draws its own mismatch from the sample's seed, apart from the front end's comparator, so each sample combines a residue and a trip point drawn independently from their distributions, which is what the 3σ figure of their difference needs.
 
-Without mismatch ``signoff sim signoff/hescap.toml margin --samples 0`` gives 25.14 mV at tt (residues 25.06 and 31.67 mV, trip points −0.17 and +0.13 mV), 25.82 mV at ss_cold and 26.35 mV at ff_hot. The same two decks at reltol 1e-5 (direct ngspice runs of the run folder's decks at tt) give 24.99 mV, so the figure moves by 0.16 mV at the tighter setting, and the reject side by 1.55 mV.
+Without mismatch and with reltol 1e-4, before the present settings, ``signoff sim signoff/hescap.toml margin --samples 0`` gave 25.14 mV at tt (residues 25.06 and 31.67 mV, trip points −0.17 and +0.13 mV), 25.82 mV at ss_cold and 26.35 mV at ff_hot. The same two decks at reltol 1e-5 (direct ngspice runs of the run folder's decks at tt) gave 24.99 mV, so the figure moved by 0.16 mV at the tighter setting, and the reject side by 1.55 mV.
 
-In the ``signoff run signoff/hescap.toml`` of the latest CI run the 30 samples at tt gave a residue margin of 6.58 mV at 3σ (mean 22.11 mV, σ 5.18 mV), every decision right, and 9.86 mV in the worst sample (sample 3). The split of the two residues, half the keep residue less the reject residue, has a mean of −3.70 mV and a σ of 5.70 mV, and the comparator's trip point a σ of 1.44 mV in OUTN − OUTP. The split is an offset and not a placement error of the sensor: sample 3 gives −15.85 mV at VREF 0.9 V and −15.96 mV at 1.1 V, while the residues themselves grow with VREF. In that sample the OTA's input offset is 2.27 mV, and the output common mode stands 7.25 mV under VREFF in precharge, above the plan's 4 mV CMFB term (direct runs of the sample's deck with the precharge levels measured). The same sample with the earlier comparator gives the same split within 0.6 mV, so the split comes from the OTA and its CMFB under mismatch. The residue margin holds, and the CMFB's error over mismatch is the first term to reduce if the margin must grow.
+In the ``signoff run signoff/hescap.toml`` of the latest CI run the 30 samples at tt gave a residue margin of 6.61 mV at 3σ (mean 22.11 mV, σ 5.17 mV), every decision right, and 9.90 mV in the worst sample (sample 3), and the runs without mismatch gave 25.09 mV at ss_cold and 24.91 mV at ff_hot. In the CI run before, with reltol 1e-4, they gave 6.58 mV at 3σ and 9.86 mV in sample 3. In that run the split of the two residues, half the keep residue less the reject residue, has a mean of −3.70 mV and a σ of 5.70 mV, and the comparator's trip point a σ of 1.44 mV in OUTN − OUTP. The split is an offset and not a placement error of the sensor: sample 3 gives −15.85 mV at VREF 0.9 V and −15.96 mV at 1.1 V, while the residues themselves grow with VREF. In that sample the OTA's input offset is 2.27 mV, and the output common mode stands 7.25 mV under VREFF in precharge, above the plan's 4 mV CMFB term (direct runs of the sample's deck with the precharge levels measured). The same sample with the earlier comparator gives the same split within 0.6 mV, so the split comes from the OTA and its CMFB under mismatch. The residue margin holds, and the CMFB's error over mismatch is the first term to reduce if the margin must grow.
 
 Simulator settings
 ------------------
@@ -277,12 +277,11 @@ The table below is that comparison on the present circuit, with the wire loads o
      - Where the residue is under 300 mV
      - Decisions
      - Accepted time points, CPU time
-
    * - tt
      - reference: reltol 1e-5
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 61,207, 697 s
    * - tt
      - earlier: gear, reltol 1e-4, trtol 0.5
@@ -316,9 +315,9 @@ The table below is that comparison on the present circuit, with the wire loads o
      - 34,632, 380 s
    * - ss_cold
      - reference: reltol 1e-5
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 62,583, 1,709 s
    * - ss_cold
      - earlier
@@ -706,7 +705,7 @@ A hand estimate at tt agrees. The input pair (0.374 mS), the sinks (0.158 mS) an
 CPU time of a conversion
 ------------------------
 
-A conversion must cost at most 2 minutes of CPU at tt. It costs about 6 minutes (353 s of analysis for the one conversion and the 3 µs run-up of ``convert`` at tt in the latest CI run, 316 s with the 10 µs run-up in the CI run before). In ``signoff run signoff/hescap.toml``, with eight runs at a time on this machine, the tt runs of ``convert``, ``stray`` and ``vref`` took 674 to 688 s of analysis for two conversions after a 10 µs run-up, and ``power`` took 336 s for one. On an idle machine the same deck runs about 15 % faster (the first 30 µs of the ``vref`` deck at tt took 76.6 s idle against 88.7 s loaded). Nine tenths of the time goes into evaluating the MOS models: for those 30 µs ngspice spent 60.7 s loading the matrix, 7.3 s factoring and 3.2 s solving it, over 9,405 time points (a quarter of them rejected) and 31,661 iterations. Its 4,016 equations are mostly the internal nodes of about 450 MOS. Most time points fall in the first 200 ns after each CLK edge, where the phase generator, the plate drivers and the comparator switch. The attempts, each measured at tt:
+A conversion must cost at most 2 minutes of CPU at tt. It costs about 6 minutes (386 s of analysis for the one conversion and the 3 µs run-up of ``convert`` at tt in the latest CI run, 353 s in the CI run before it with reltol 1e-4, and 316 s with the 10 µs run-up before that). In ``signoff run signoff/hescap.toml``, with eight runs at a time on this machine, the tt runs of ``convert``, ``stray`` and ``vref`` took 674 to 688 s of analysis for two conversions after a 10 µs run-up, and ``power`` took 336 s for one. On an idle machine the same deck runs about 15 % faster (the first 30 µs of the ``vref`` deck at tt took 76.6 s idle against 88.7 s loaded). Nine tenths of the time goes into evaluating the MOS models: for those 30 µs ngspice spent 60.7 s loading the matrix, 7.3 s factoring and 3.2 s solving it, over 9,405 time points (a quarter of them rejected) and 31,661 iterations. Its 4,016 equations are mostly the internal nodes of about 450 MOS. Most time points fall in the first 200 ns after each CLK edge, where the phase generator, the plate drivers and the comparator switch. The attempts, each measured at tt:
 
 .. list-table::
    :header-rows: 1
@@ -734,7 +733,7 @@ The step is set by the truncation error of the small charges. With trtol 0.5 a s
 
 At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. The residues differ by the same amounts 2 ns, 20 ns and 200 ns before each strobe as at the strobe itself (2.80 against 2.83 mV at the first strobe, 5.50 against 5.20 mV at the sixth, in reruns of ``power`` at tt with the residues saved), so the difference lies in the settled residue and not in the timing of the strobe. The same holds for trtol 1 against 0.5 (1.53 and 1.58 mV at the first strobe, 1.73 and 1.84 mV at the sixth). A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor. The order is taken at the first Newton iteration of the operating point at zero supply, where every MOS is off and each node holds only the leakage of the channels on it. At −40 °C in the ss models those are below pivtol (1e-13 S), so the solver cannot pivot on the diagonal. The cause is spread over the whole circuit: a 1 TΩ resistor to ground on every internal net of one cell type restores the order only in part (6,187 fill-ins for the plate drivers, 13,635 for the OTA, 17,563 for the level shifters, against 2,261 with pivtol 1e-15), and a supply that starts at 30 %, 60 % or 100 % of its value made it worse (about 129,000 fill-ins and a 285 s operating point). Against the converged reference of Simulator settings, pivtol 1e-15 with reltol 7e-5 lies closer than the earlier settings at tt and ss_cold, and it is now in use.
 
-Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts one point (n + 0.05 units at the boundary from coarse code 6 to 7, right after RST_N), and ``convert_200k`` the point n − 0.05 units. The point n − 0.05 units at 100 kHz, the second coarse boundary, both ends of the span and the point past the span are left out. These are the fewest conversions that the rows allow. ``stray`` and ``vref`` no longer convert, because they measure decision thresholds on the front end (see Decision thresholds), and CI still stays above its budget (see below).
+Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts one point (n + 0.05 units at the boundary from coarse code 6 to 7, right after RST_N), and ``convert_200k`` the point n − 0.05 units. The point n − 0.05 units at 100 kHz, the second coarse boundary, both ends of the span and the point past the span are left out. These are the fewest conversions that the rows allow. ``stray`` and ``vref`` no longer convert, because they measure decision thresholds on the front end (see Decision thresholds). CI came within its budget only once the ss_cold matrix was ordered as well as tt's (see below).
 
 CPU time of the benches
 -----------------------
@@ -790,7 +789,7 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - tt, ss_cold, ff_hot
      - about 1.8 s each
    * - ``margin``
-     - 30 mismatch samples at tt and one run at ss_cold and ff_hot, in the latest CI run (wall time of each run, eight at a time)
+     - 30 mismatch samples at tt and one run at ss_cold and ff_hot, in a CI run with reltol 1e-4 and the default pivtol (wall time of each run, eight at a time)
      - 96 s a run on average, 51 minutes in all, of which the trip-point deck takes about 8 s a run
    * - ``noise``
      - tt, signoff overhead included
@@ -812,17 +811,17 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - 600 s of analysis at tt, 1,626 s at ss_cold
    * - ``convert``
      - one conversion after a 3 µs run-up at tt, ss_cold, ff_hot, in the latest CI run
-     - 353 s, 886 s, 348 s of analysis
+     - 386 s, 397 s, 368 s of analysis (353, 886 and 348 s with reltol 1e-4 and the default pivtol)
    * - ``convert_200k``
      - as ``convert``, at 200 kHz
-     - 381 s, 1,039 s, 371 s of analysis
+     - 359 s, 355 s, 328 s of analysis (381, 1,039 and 371 s with reltol 1e-4 and the default pivtol)
    * - ``pressure``
      - one conversion at 2.5 bar at tt, in the latest CI run
-     - 377 s of analysis
+     - 339 s of analysis (377 s in the CI run before)
 
 A trace of the failed Newton solves of the ss_cold ``convert`` run (through a library preloaded into ngspice that wraps the OSDI eval function) found about 380 failed solves in the quiet part of evaluate, each of 100 iterations followed by a cut of the step. They failed on the branch currents of the bench capacitors and of the VREF source, which are now built without branch currents (see the design failures).
 
-``time signoff run signoff/hescap.toml`` on this machine (eight cores, the build and tests not included) took 51.7 minutes and 311 minutes of user CPU, against 160 for all of CI. Added over its runs, ngspice's analysis time was 3,225 s for ``stray``, 3,224 s for ``vref``, 2,574 s for ``convert`` (its ss_cold run stopped early), 1,576 s for ``convert_200k`` and 336 s for ``power``. ``range`` and ``margin`` took about 97 and 42 minutes of run time. The two largest items are therefore the ``range`` bench and the ss_cold ordering of the solver. ``bash .ci/run`` on a clean clone then took 45.7 minutes and 282 minutes of user CPU, and ``signoff/pending`` lists the overrun.
+``time signoff run signoff/hescap.toml`` on this machine (eight cores, the build and tests not included) took 51.7 minutes and 311 minutes of user CPU, against 160 for all of CI. Added over its runs, ngspice's analysis time was 3,225 s for ``stray``, 3,224 s for ``vref``, 2,574 s for ``convert`` (its ss_cold run stopped early), 1,576 s for ``convert_200k`` and 336 s for ``power``. ``range`` and ``margin`` took about 97 and 42 minutes of run time. The two largest items are therefore the ``range`` bench and the ss_cold ordering of the solver. ``bash .ci/run`` on a clean clone then took 45.7 minutes and 282 minutes of user CPU, and ``signoff/pending`` then listed the overrun.
 
 ``bash .ci/run`` on a clean clone of the tree with the shorter ``range`` bench, the placed ``margin`` sensor and the sharpened phase generator took 39.2 minutes on eight cores and 236.8 minutes of user CPU, against 160. Its runs took, one after another, 19.5 minutes for ``range`` (90 runs), 35.0 for ``margin``, 50.7 for ``convert`` (now run to the end at ss_cold), 51.9 for ``stray``, 49.7 for ``vref``, 23.6 for ``convert_200k`` and 5.4 for ``power``. The ss_cold runs of ``convert``, ``stray`` and ``vref`` took 1,686 to 1,759 s each against 611 to 694 s at tt and ff_hot. Four attempts were made to bring CI's CPU time down, and it is still above its budget:
 
@@ -861,5 +860,9 @@ With the fewest conversions that the rows allow (one each in ``convert`` and ``c
      - not taken: ``power`` at tt differs from the reltol 1e-5 reference by 4.25 mV against 4.21 mV for the settings in use (3.28 against 2.79 mV where the residue is under 300 mV), and took 388 s against 362 s
    * - reltol 7e-5 with pivtol 1e-15, which orders the ss_cold matrix as at tt (see Simulator settings)
      - 143.4 minutes of CPU on a clean clone, but ``convert`` stopped at ff_hot (see the design failures), so that run failed
+   * - reltol 7e-5 with pivtol 1e-16, and the wire loads of KEEP, the trial code and the bias lines
+     - 158.3 minutes of CPU on a clean clone, within the budget (below)
 
 Two more ``bash .ci/run`` on clean clones, after the commits that record these figures, took 33.7 and 36.3 minutes and 179.9 and 203.3 minutes of user CPU with every figure the same, so the same tree varies by about 12 % in CPU time from run to run on this machine. CI thus stays above its budget by 20 to 43 minutes. The added work of this tree (the trip point in ``margin``, ``margin`` at ss_cold and ff_hot, and the ``pressure`` row) costs about 13 minutes, and ``margin`` alone, at 30 samples of two periods and a run-up each, is the largest item.
+
+``bash .ci/run`` on a clean clone of the tree with those wire loads and with reltol 7e-5 and pivtol 1e-16 took 22.9 minutes on eight cores and 158.3 minutes of user CPU, within the 160 minutes, with SIGNOFF PASS for the fine array and SIGNOFF OPEN for the converter (only the rows listed in signoff/pending open). ngspice's analysis took 1,150 s for ``convert`` (386, 397 and 368 s at tt, ss_cold and ff_hot), 1,042 s for ``convert_200k``, 854 s for ``stray``, 853 s for ``vref``, 387 s for ``power`` and 339 s for ``pressure``, so the ss_cold runs now cost about what the tt runs cost. The margin of 1.7 minutes lies inside the 12 % by which the CPU time of one tree has varied from run to run on this machine, so a rerun may land above 160 minutes, and the model's transistor conversion at each corner and the logic flow, which are still to come, will not fit without a cheaper conversion.

@@ -198,7 +198,7 @@ The converting circuit was built from a clean clone, its netlists read device by
    * - 29
      - The rule that a simulator setting may move no strobe residue by more than 1 mV lies under the numerical floor of the reltol 1e-4 run itself.
      - serious
-     - A setting is judged against a reltol 1e-5 reference: it is taken where every decision is the same and its largest residue difference is no larger than that of the settings in use (4.2 mV at tt, 8.6 mV at ss_cold).
+     - A setting is judged against a reltol 1e-5 reference: it is taken where every decision is the same and its largest residue difference is no larger than that of the settings it replaces. On the present circuit reltol 7e-5 with pivtol 1e-16 keeps every decision at tt and ss_cold (4.63 and 4.11 mV), where the earlier reltol 1e-4 decides one strobe wrong at ss_cold.
      - the comparison table in the design notes
    * - 30
      - The README's first command (the pressure bench) was run by no row, and the review table named ``convert`` at both ends of the span for finding 23.

@@ -32,8 +32,8 @@ Each figure below comes from the `signoff run` of each configuration in the late
 |---|---|---|---|
 | conversion_typical | 1 LSB at tt | 0.05 LSB (812.05 units gives 812 in the first conversion after RST_N) | `signoff run signoff/hescap.toml` |
 | code_error | 1 LSB | 0.05 LSB at tt, ss_cold and ff_hot, with the extracted fine array | the same run |
-| stray_shift | at most 1 LSB | 0.069 LSB worst (ff_hot), the largest shift of two decision thresholds | the same run |
-| vref_shift | at most 1 LSB | 0.024 LSB worst (ss_cold), as above | the same run |
+| stray_shift | at most 1 LSB | 0.059 LSB worst (ff_hot), the largest shift of two decision thresholds | the same run |
+| vref_shift | at most 1 LSB | 0.033 LSB worst (ff_hot), as above | the same run |
 | power | at most 0.55 mW | 0.256 mW | the same run |
 | conversion_200k (stretch) | 1 LSB | 0.05 LSB at tt, ss_cold and ff_hot (811.95 units gives 812) | the same run |
 | dnl_midscale | ±0.5 LSB at 3σ | −0.121 to +0.132 LSB on the extracted fine array | the same run, 30 samples at tt |
@@ -41,10 +41,10 @@ Each figure below comes from the `signoff run` of each configuration in the late
 | pm_differential | at least 55° | 83.2° worst (ff_hot) | the same run |
 | pm_common_mode | at least 55° | 94.3° worst (ff_hot) | the same run |
 | bias_startup | at most 20 µs | within 10 % before the supply ramp ends | the same run |
-| residue_margin | 0 mV at 3σ | 6.58 mV at 3σ of 30 samples at tt (worst sample 9.86 mV), less the comparator's own trip point, every decision right | the same run |
+| residue_margin | 0 mV at 3σ | 6.61 mV at 3σ of 30 samples at tt (worst sample 9.90 mV), less the comparator's own trip point, every decision right | the same run |
 | code_noise (stretch) | at most 0.2 LSB rms | 0.101 LSB worst (ff_hot), an estimate from .noise | the same run |
 | pressure_code (own row) | 1 LSB at tt | 0.53 LSB (2.5 bar, 367.53 units gives 367) | the same run |
-| residue_margin_extremes (own row) | 0 mV | 25.8 mV (ss_cold) and 26.4 mV (ff_hot) without mismatch | the same run |
+| residue_margin_extremes (own row) | 0 mV | 25.1 mV (ss_cold) and 24.9 mV (ff_hot) without mismatch | the same run |
 | fine_array_dnl | ±0.5 LSB at 3σ | 0.132 LSB at 3σ of 30 samples at tt, drawn and extracted; DRC clean, LVS matched | `signoff run signoff/fine_array.toml` |
 
 The whole-circuit benches (convert, power, convert_200k, pressure) run the transistors with the SAR logic co-simulated through d_cosim, as one transient of back-to-back conversions with START held high. The first conversion follows the release of RST_N and counts. The fine unit is read inside the same transient by a charge meter on a probe copy of the fine array, and the bench capacitance is set in those units. The stray and vref benches run the front end with the trial code from the bench in place of the SAR, and place two decision thresholds between adjacent trial codes from their residues under each of their two conditions, changed in a reset. The margin bench runs the front end's strobe pair the same way and subtracts the comparator cell's own trip point.
