@@ -41,8 +41,9 @@ xhalf_clear HALF RS_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 xpca AVDD VSS VREF VG RELEASE SINK_N FT0 FT1 FT2 FT3 FT4 FT5 FT6 SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 pca
 
 * Estimated wire loads of the nets that no leaf schematic holds: KEEP from the comparator to the
-* SAR, the trial code from the SAR to the plate drivers, and the two bias lines. KEEP had only the
-* drain junctions of the comparator's output inverter, and the ff_hot runs stopped at a CLK rise.
+* SAR, the trial code from the SAR to the plate drivers, and the two bias lines. 5 fF is about 50 um
+* of minimum-width metal with one pin. Without its load KEEP had only the drain junctions of the
+* comparator's output inverter, and the ff_hot runs stopped at a CLK rise.
 xcw_keep KEEP VSS cparasitic C=5f
 xcw_ft0 FT0 VSS cparasitic C=5f
 xcw_ft1 FT1 VSS cparasitic C=5f
