@@ -424,7 +424,7 @@ Before the wire loads the same comparison gave the table below. Other settings w
      -
      -
 
-The strobe 0.05 LSB from its threshold reads +0.60 mV in the reference at tt and −0.84 mV at ss_cold, so any setting moves it by more than its size and only a setting closer to the reference keeps it reliably. pivtol 1e-15 gives the ss_cold matrix 2,251 fill-ins against 18,569, as at tt (2,211), and cuts that corner's run to about a third. Alone it changes the decision next to its threshold at ss_cold, and with reltol 7e-5 it lies closer to the reference than the earlier settings at both corners, so the sign-off then used gear, reltol 7e-5, trtol 0.5 and pivtol 1e-15. It costs about 12 % more time points at tt and ff_hot. chgtol 1e-13 halves the time points but lets the step grow on the slow RC node of the phase generator, so the cascade behind EV starts with a long step and the run stops. The ``range`` deck gives 1.10346 for ``fine_fs_ratio`` at tt with the settings in use, 1.10347 with the earlier ones and 1.10353 at reltol 1e-5, and at ss_cold 1.10346, 1.10347 and 1.10346, with its ss_cold run at 12 s against 24 s. These differences set the resolution of every figure read from a residue, about 0.03 LSB. rshunt 1e12 is not used, because it moves a residue next to its threshold by about 50 mV, and trtol 0.5 is kept as a tightening that every run needs (see the design failures).
+The strobe 0.05 LSB from its threshold reads +0.60 mV in the reference at tt and −0.84 mV at ss_cold, so any setting moves it by more than its size and only a setting closer to the reference keeps it reliably. pivtol 1e-15 gives the ss_cold matrix 2,251 fill-ins against 18,569, as at tt (2,211), and cuts that corner's run to about a third. Alone it changes the decision next to its threshold at ss_cold, and with reltol 7e-5 it lies closer to the reference than the earlier settings at both corners, so the sign-off then used gear, reltol 7e-5, trtol 0.5 and pivtol 1e-15. It costs about 12 % more time points at tt and ff_hot. chgtol 1e-13 halves the time points but lets the step grow on the slow RC node of the phase generator, so the cascade behind EV starts with a long step and the run stops. The ``range`` deck gave 1.10346 for ``fine_fs_ratio`` at tt with the settings then in use, 1.10347 with the earlier ones and 1.10353 at reltol 1e-5, and at ss_cold 1.10346, 1.10347 and 1.10346, with its ss_cold run at 12 s against 24 s. These differences set the resolution of every figure read from a residue, about 0.03 LSB. rshunt 1e12 is not used, because it moves a residue next to its threshold by about 50 mV, and trtol 0.5 is kept as a tightening that every run needs (see the design failures).
 
 Crossed corners
 ---------------
@@ -731,7 +731,7 @@ A conversion must cost at most 2 minutes of CPU at tt. It costs about 6 minutes 
 
 The step is set by the truncation error of the small charges. With trtol 0.5 a second trtol of 5 or an itl4 of 40 left the time points of ``margin`` at tt unchanged (6,300 accepted, 2,353 rejected), while chgtol 1e-13 halved them. Each logic transition thus costs about 20 to 35 time points whatever its speed, because the allowed error on a node of a few femtofarads is fixed and a slower edge only lengthens the steps in proportion. The points of an event follow from the number of transitions that switch one after another. At the strobe of ``margin`` (CLK fall at 15 µs) 25 transitions run in sequence over 5.4 ns and take about 470 time points: the phase generator's clock buffer and STB, the comparator's latch and RDY, the phase generator's EV, the EXC driver's break-before-make and the plate drivers' GATE_DOWN, RELEASE and GATE_UP. The CLK rise costs about 190 points for the hold switch and its level shifter, the opening of the reset switch about 290 (its level shifter and the OTA's three ordered CMFB phases), and the rise of EV with EXC and the plates about 270. A conversion gets markedly cheaper only with fewer transitions in sequence after each edge, which is a change of the phase sequence and not of one block.
 
-At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. The residues differ by the same amounts 2 ns, 20 ns and 200 ns before each strobe as at the strobe itself (2.80 against 2.83 mV at the first strobe, 5.50 against 5.20 mV at the sixth, in reruns of ``power`` at tt with the residues saved), so the difference lies in the settled residue and not in the timing of the strobe. The same holds for trtol 1 against 0.5 (1.53 and 1.58 mV at the first strobe, 1.73 and 1.84 mV at the sixth). A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor. The order is taken at the first Newton iteration of the operating point at zero supply, where every MOS is off and each node holds only the leakage of the channels on it. At −40 °C in the ss models those are below pivtol (1e-13 S), so the solver cannot pivot on the diagonal. The cause is spread over the whole circuit: a 1 TΩ resistor to ground on every internal net of one cell type restores the order only in part (6,187 fill-ins for the plate drivers, 13,635 for the OTA, 17,563 for the level shifters, against 2,261 with pivtol 1e-15), and a supply that starts at 30 %, 60 % or 100 % of its value made it worse (about 129,000 fill-ins and a 285 s operating point). Against the converged reference of Simulator settings, pivtol 1e-15 with reltol 7e-5 lies closer than the earlier settings at tt and ss_cold, and it is now in use.
+At ss_cold the default solver orders the matrix badly: for the same 30 µs of ``vref`` the factors hold 18,441 fill-ins against 2,209 at tt, and factoring takes 121 s against 8 s. So each ss_cold run costs 2.7 times its tt run. KLU orders ss_cold well (125 s) but is slower at tt, and pivrel of 1e-2 or 1e-5 does not change the ordering. pivtol 1e-20 (or rshunt 1e12) restores it: 2,237 fill-ins and 73 s against 216 s, with the residues of the first two strobes within 0.01 mV. It is not taken, because over the eleven strobes of one conversion of ``power`` at tt it moves the residues by up to 5.5 mV (0.1 to 1.3 mV at the fine strobes), against the 1 mV allowed. The residues differ by the same amounts 2 ns, 20 ns and 200 ns before each strobe as at the strobe itself (2.80 against 2.83 mV at the first strobe, 5.50 against 5.20 mV at the sixth, in reruns of ``power`` at tt with the residues saved), so the difference lies in the settled residue and not in the timing of the strobe. The same holds for trtol 1 against 0.5 (1.53 and 1.58 mV at the first strobe, 1.73 and 1.84 mV at the sixth). A change of pivot order alone thus moves the residues by as much as trtol does, so the 1 mV comparison cannot be met by any setting, however exact, and the rule for simulator settings needs a review against this numerical floor. The order is taken at the first Newton iteration of the operating point at zero supply, where every MOS is off and each node holds only the leakage of the channels on it. At −40 °C in the ss models those are below pivtol (1e-13 S), so the solver cannot pivot on the diagonal. The cause is spread over the whole circuit: a 1 TΩ resistor to ground on every internal net of one cell type restores the order only in part (6,187 fill-ins for the plate drivers, 13,635 for the OTA, 17,563 for the level shifters, against 2,261 with pivtol 1e-15), and a supply that starts at 30 %, 60 % or 100 % of its value made it worse (about 129,000 fill-ins and a 285 s operating point). Against the converged reference of Simulator settings, pivtol 1e-16 with reltol 7e-5 is now in use, and it orders the ss_cold matrix as pivtol 1e-15 does (2,233 fill-ins).
 
 Because a conversion stays above 2 minutes, CI is held down by the number of points: ``convert`` converts one point (n + 0.05 units at the boundary from coarse code 6 to 7, right after RST_N), and ``convert_200k`` the point n − 0.05 units. The point n − 0.05 units at 100 kHz, the second coarse boundary, both ends of the span and the point past the span are left out. These are the fewest conversions that the rows allow. ``stray`` and ``vref`` no longer convert, because they measure decision thresholds on the front end (see Decision thresholds). CI came within its budget only once the ss_cold matrix was ordered as well as tt's (see below).
 
