@@ -82,13 +82,15 @@ def dnl_mid_lsb(bit_capacitances):
     return float((bits[6] - bits[:6].sum()) / unit - 1.0)
 
 
-def fine_fs_ratio(bit_capacitances, segment_capacitances):
-    """Fine full scale (128 units) over the largest coarse step."""
-    unit = unit_from_bits(bit_capacitances)
+def fine_fs_ratio_of_sum(fine_capacitance, segment_capacitances):
+    """Fine full scale over the largest coarse step, from the seven fine bits switched together."""
+    fine = float(_finite([fine_capacitance], "fine capacitance")[0])
+    if not fine > 0:
+        raise MeasureError("the fine capacitance is not positive")
     segments = _finite(segment_capacitances, "coarse segment capacitances", 7)
     if np.any(segments <= 0):
         raise MeasureError("a coarse segment capacitance is not positive")
-    return float(FINE_FULL_SCALE * unit / segments.max())
+    return float(FINE_FULL_SCALE * fine / FINE_UNITS / segments.max())
 
 
 def crossing_time(time, signal, level, rising=True, after=None):

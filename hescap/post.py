@@ -52,23 +52,28 @@ def sensor_code(folder, conversions):
     print(f"code_error_lsb = {abs(measure.worst_magnitude(errors, 'code errors')):.4f}")
 
 
-def fine_overlap(folder):
-    """Fine full scale over the largest coarse step, from the charge each trial bit moved onto VG."""
+def read_charges(folder, count):
+    """The charges that a charge-count deck wrote, one a window, in coulombs."""
     path = pathlib.Path(folder) / "charges.txt"
     try:
         row = np.loadtxt(path, ndmin=2)[0]
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, IndexError) as error:
         raise measure.MeasureError(f"{path}: {error}") from None
-    if row.size != 28:
-        raise measure.MeasureError(f"{path}: {row.size} columns, expected 28")
-    charges = np.abs(row[1::2])
-    bits, segments = charges[:7], charges[7:]
-    for k, charge in enumerate(bits):
-        print(f"fine bit {k}: {charge * 1e15:.4g} fC")
+    if row.size != 2 * count:
+        raise measure.MeasureError(f"{path}: {row.size} columns, expected {2 * count}")
+    if not np.all(np.isfinite(row)):
+        raise measure.MeasureError(f"{path}: holds a value that is not finite")
+    return np.abs(row[1::2])
+
+
+def fine_overlap(folder):
+    """Fine full scale over the largest coarse step, from the charge of the fine bits together and of each segment."""
+    charges = read_charges(folder, 8)
+    fine, segments = charges[0], charges[1:]
+    print(f"fine bits together: {fine * 1e15:.5g} fC")
     for k, charge in enumerate(segments):
-        print(f"coarse segment {k}: {charge * 1e15:.4g} fC")
-    print(f"dnl_mid_lsb_driven = {measure.dnl_mid_lsb(bits):.4f}")
-    print(f"fine_fs_ratio = {measure.fine_fs_ratio(bits, segments):.5f}")
+        print(f"coarse segment {k}: {charge * 1e15:.5g} fC")
+    print(f"fine_fs_ratio = {measure.fine_fs_ratio_of_sum(fine, segments):.5f}")
 
 
 FIGURES = {"code_error": code_error, "sensor_code": sensor_code}

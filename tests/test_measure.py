@@ -48,13 +48,22 @@ def test_dnl_needs_seven_bits():
 
 
 def test_fine_fs_ratio_takes_the_largest_segment_in_both_orders():
-    bits = [2.0**k * 10e-15 for k in range(7)]
+    fine = 127 * 10e-15
     segments = [1.16e-12] * 7
-    assert measure.fine_fs_ratio(bits, segments) == pytest.approx(128 / 116)
+    assert measure.fine_fs_ratio_of_sum(fine, segments) == pytest.approx(128 / 116)
     wide = list(segments)
     wide[0] = 1.20e-12
-    assert measure.fine_fs_ratio(bits, wide) == pytest.approx(1.28 / 1.20)
-    assert measure.fine_fs_ratio(bits, wide[::-1]) == pytest.approx(1.28 / 1.20)
+    assert measure.fine_fs_ratio_of_sum(fine, wide) == pytest.approx(1.28 / 1.20)
+    assert measure.fine_fs_ratio_of_sum(fine, wide[::-1]) == pytest.approx(1.28 / 1.20)
+
+
+def test_fine_fs_ratio_refuses_a_missing_or_empty_charge():
+    with pytest.raises(MeasureError):
+        measure.fine_fs_ratio_of_sum(0.0, [1.16e-12] * 7)
+    with pytest.raises(MeasureError):
+        measure.fine_fs_ratio_of_sum(1.27e-12, [1.16e-12] * 6)
+    with pytest.raises(MeasureError):
+        measure.fine_fs_ratio_of_sum(float("nan"), [1.16e-12] * 7)
 
 
 def test_crossing_time_rising_and_falling():
