@@ -17,7 +17,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 
 .PHONY: all netlists sar layout test crossings clean
 
-all: netlists sar layout
+all: netlists sar model layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,17 @@ sar: $(SAR_VVP)
 $(SAR_VVP): rtl/hescap_sar.sv sim/hescap_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s hescap_sar_cosim $^
+
+# Real-number model of the converter
+MODEL_VVP := $(BUILD)/model/hescap_model.vvp
+
+.PHONY: model
+
+model: $(MODEL_VVP)
+
+$(MODEL_VVP): rtl/hescap_sar.sv rtl/hescap_model.sv sim/hescap_model_run.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s hescap_model_run $^
 
 layout: $(LAYOUTS)
 
