@@ -32,16 +32,20 @@ $(SAR_VVP): rtl/hescap_sar.sv sim/hescap_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s hescap_sar_cosim $^
 
-# Real-number model of the converter
+# Real-number model of the converter, and the records that run through it
 MODEL_VVP := $(BUILD)/model/hescap_model.vvp
+PARAMETERS ?= $(BUILD)/model/tt/parameters.txt
 
-.PHONY: model
+.PHONY: model transfer
 
 model: $(MODEL_VVP)
 
 $(MODEL_VVP): rtl/hescap_sar.sv rtl/hescap_model.sv sim/hescap_model_run.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s hescap_model_run $^
+
+transfer: model
+	python3 -m hescap.transfer $(PARAMETERS) --out $(BUILD)/model
 
 layout: $(LAYOUTS)
 
