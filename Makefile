@@ -36,7 +36,7 @@ $(SAR_VVP): rtl/hescap_sar.sv sim/hescap_sar_cosim.sv
 MODEL_VVP := $(BUILD)/model/hescap_model.vvp
 PARAMETERS ?= $(BUILD)/model/tt/parameters.txt
 
-.PHONY: model transfer
+.PHONY: model transfer temperature
 
 model: $(MODEL_VVP)
 
@@ -46,6 +46,9 @@ $(MODEL_VVP): rtl/hescap_sar.sv rtl/hescap_model.sv sim/hescap_model_run.sv
 
 transfer: model
 	python3 -m hescap.transfer $(PARAMETERS) --out $(BUILD)/model
+
+temperature: model
+	python3 -m hescap.temperature $(PARAMETERS) --out $(BUILD)/model
 
 layout: $(LAYOUTS)
 
