@@ -111,6 +111,7 @@ module sar_bench;
         bit risen;
         int first_rise;
         int started;
+        int held;
         realtime last_done;
         real units;
         string name;
@@ -146,10 +147,12 @@ module sar_bench;
                   $sformatf("DONE %b one period after the end", DONE));
         end
 
-        // DONE holds until the next START
+        // DONE and the code hold until the next START
+        held = code_now();
         repeat (6) @(negedge CLK);
-        check("done_held", DONE === 1'b1 && code_now() == expected_code(115.7),
-              $sformatf("DONE %b, code %0d seven periods after START fell", DONE, code_now()));
+        check("done_held", DONE === 1'b1 && code_now() == held,
+              $sformatf("DONE %b and code %0d six periods later, expected DONE 1 and code %0d",
+                        DONE, code_now(), held));
 
         // START during a conversion is ignored, up to its last rise
         $display("case start_pulsed");
@@ -157,23 +160,25 @@ module sar_bench;
         @(negedge CLK) START = 1'b1;
         @(negedge CLK) START = 1'b0;
         started = rises;
-        check("start_pulsed DONE", DONE === 1'b0, "DONE did not fall at the START");
-        check("start_pulsed hold", code_now() == expected_code(115.7),
-              $sformatf("code %0d during the conversion, expected the last one", code_now()));
-        for (int period = 2; period <= CONVERSION_PERIODS; period++) begin
-            START = (period == 3 || period == 7 || period == 8 || period == CONVERSION_PERIODS);
-            @(negedge CLK);
+        for (int period = 1; period <= CONVERSION_PERIODS; period++) begin
+            if (period > 1) begin
+                START = (period == 3 || period == 7 || period == 8 || period == CONVERSION_PERIODS);
+                @(negedge CLK);
+            end
             if (period < CONVERSION_PERIODS)
-                check($sformatf("start_pulsed DONE %0d", period), DONE === 1'b0,
-                      $sformatf("DONE high in period %0d of the conversion", period));
+                check($sformatf("start_pulsed period %0d", period), DONE === 1'b0 && code_now() == held,
+                      $sformatf("DONE %b and code %0d in period %0d, expected DONE 0 and the last code %0d",
+                                DONE, code_now(), period, held));
         end
         START = 1'b0;
         check("start_pulsed length", DONE === 1'b1 && rises - started + 1 == CONVERSION_PERIODS,
               $sformatf("DONE %b after %0d rises", DONE, rises - started + 1));
         check_code("start_pulsed", 652.6);
+        held = code_now();
         repeat (4) @(negedge CLK);
-        check("start_pulsed idle", DONE === 1'b1 && code_now() == expected_code(652.6),
-              "a START inside the conversion started another one");
+        check("start_pulsed idle", DONE === 1'b1 && code_now() == held,
+              $sformatf("DONE %b and code %0d four periods after the end, expected DONE 1 and code %0d",
+                        DONE, code_now(), held));
 
         // RST_N clears the outputs at once, mid-conversion and after it
         $display("case reset");
