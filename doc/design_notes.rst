@@ -866,3 +866,203 @@ With the fewest conversions that the rows allow (one each in ``convert`` and ``c
 Two more ``bash .ci/run`` on clean clones, after the commits that record these figures, took 33.7 and 36.3 minutes and 179.9 and 203.3 minutes of user CPU with every figure the same, so the same tree varies by about 12 % in CPU time from run to run on this machine. CI thus stays above its budget by 20 to 43 minutes. The added work of this tree (the trip point in ``margin``, ``margin`` at ss_cold and ff_hot, and the ``pressure`` row) costs about 13 minutes, and ``margin`` alone, at 30 samples of two periods and a run-up each, is the largest item.
 
 ``bash .ci/run`` on a clean clone of the tree with those wire loads and with reltol 7e-5 and pivtol 1e-16 took 22.9 minutes on eight cores and 158.3 minutes of user CPU, within the 160 minutes, with SIGNOFF PASS for the fine array and SIGNOFF OPEN for the converter (only the rows listed in signoff/pending open). ngspice's analysis took 1,150 s for ``convert`` (386, 397 and 368 s at tt, ss_cold and ff_hot), 1,042 s for ``convert_200k``, 854 s for ``stray``, 853 s for ``vref``, 387 s for ``power`` and 339 s for ``pressure``, so the ss_cold runs now cost about what the tt runs cost. The margin of 1.7 minutes lies inside the 12 % by which the CPU time of one tree has varied from run to run on this machine, so a rerun may land above 160 minutes, and the model's transistor conversion at each corner and the logic flow, which are still to come, will not fit without a cheaper conversion.
+
+Real-number model
+-----------------
+
+The model converts in Icarus with the SAR's own RTL. ``rtl/hescap_model.sv`` instantiates ``hescap_sar`` unchanged and puts the settled residue of the front end in place of the analog blocks. The SAR sets its trial code on each CLK rise, the model computes the residue from that code and the sensor on the CLK fall (the strobe), and the SAR takes KEEP on the next rise, as in the circuit. The residue is (OUTN − OUTP)/2 at the strobe:
+
+.. code-block:: text
+
+   C_trial = Σ fine_trial[i]·C_fine,i + Σ segment[k]·C_segment,k
+   C_VG    = C_stray,VG + C_sens + Σ C_fine,i + Σ C_segment,k + C_half + C_parasitic
+   T       = (A/2)·CF/(C_VG + CF)
+   r       = VREF·(C_sens + C_half − C_trial)/CF · T/(1 + T) + shift
+   KEEP    = r > 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Symbol
+     - Parameter
+     - Unit
+     - Meaning
+     - Nominal
+   * - VREF
+     - ``vref``
+     - V
+     - reference and excitation level
+     - 1.0
+   * - C_fine,i
+     - ``fine0`` to ``fine6``
+     - fF
+     - switched capacitance of fine bit i
+     - 2^i·Cu
+   * - C_segment,k
+     - ``segment0`` to ``segment6``
+     - fF
+     - switched capacitance of coarse segment k
+     - 116·Cu
+   * - C_half
+     - ``half``
+     - fF
+     - rounding capacitor
+     - Cu/2
+   * - CF
+     - ``cf``
+     - fF
+     - feedback capacitor
+     - 16·Cu
+   * - C_stray,VG
+     - ``stray_vg``
+     - fF
+     - stray on the VG pin
+     - 10,000
+   * - C_parasitic
+     - ``parasitic``
+     - fF
+     - any other capacitance on VG
+     - 0
+   * - A
+     - ``gain``
+     - V/V
+     - differential DC gain of the OTA
+     - 10,000 (80 dB)
+   * - shift
+     - ``shift``
+     - mV
+     - offset of the decision, referred to the residue
+     - 0
+   * - C_sens
+     - set by the testbench (``CSENS_FF``)
+     - fF
+     - sensor
+     -
+
+Cu is 10 fF in the nominal set. The stray on EXC is driven and does not appear. Since only the sign of r sets the code, VREF, A and CF act only through shift, which moves every threshold down by shift·CF/(VREF·T/(1 + T)) of sensor capacitance. A residue of exactly zero rejects the trial, where the comparator keeps a bit at OUTP ≤ OUTN, so the two differ on the threshold itself only. The code reads the sensor in fine units Cu = Σ C_fine,i / 127, and with the nominal parameters it is round(C_sens/Cu) inside the span and 939 above it.
+
+The parameters are read at time 0 from the file that ``+parameters=FILE`` names, one name and value a line, with ``#`` starting a comment. Every one of the 21 names must be given exactly once. A missing, unknown or repeated name, a value that is not a number, or a VREF, CF or A that is not positive stops the run with ``$fatal`` and a non-zero exit.
+
+Running the model
+~~~~~~~~~~~~~~~~~
+
+The runner ``sim/hescap_model_run.sv`` reads one C_sens in fF a line from ``+sensors=FILE``. It holds START high, releases RST_N 12 µs into a 100 kHz CLK in its low phase, and converts every sensor back to back as the transistor benches do. C_sens changes 1 ns after DONE rises, in the idle period between two conversions. Each conversion prints a line ``code CSENS_FF COARSE FINE CODE``, and a conversion without DONE within 12 periods stops the run.
+
+From Python, ``hescap.model.convert(parameters, sensors_ff, folder)`` compiles the model into the folder once, writes both files, runs vvp and returns the codes. It raises ``MeasureError`` on a non-zero exit, a line it cannot read, a code whose parts do not add up, a capacitance other than the one asked for, or a count of codes that does not match. A conversion costs 0.1 to 0.25 ms of CPU, depending on the load of the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``make model`` (part of ``make all``)
+     - ``build/model/hescap_model.vvp``
+   * - ``python3 -m hescap.model --nominal FILE``
+     - the nominal parameters in FILE
+   * - ``python3 -m hescap.model --parameters FILE 8120 9400``
+     - the code of each sensor (fF)
+   * - ``make transfer PARAMETERS=FILE``
+     - ``build/model/transfer.csv`` and the DNL and INL
+   * - ``make temperature PARAMETERS=FILE``
+     - ``build/model/temperature.csv`` and the pressure errors
+   * - ``python3 -m hescap.sar_bench``
+     - the SAR bench, in ``$SIGNOFF_DIR`` or else ``build/model/sar_bench``
+
+``PARAMETERS`` defaults to ``build/model/tt/parameters.txt``, the set fitted from the block simulations at tt. ``make transfer`` and ``make temperature`` stop with an error while that file does not exist.
+
+SAR bench
+~~~~~~~~~
+
+``sim/sar_bench.sv`` runs the model with the nominal parameters and checks each result against codes that it computes itself, round(C_sens/Cu) inside the span and the coarse code that the 6-unit fine preset gives. Every check that fails prints its case by name, and ``python3 -m hescap.sar_bench`` prints ``failures = N`` last. It exits non-zero only when the bench cannot be built or run, or when its output cannot be read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - back_to_back
+     - six conversions with START held high from the release of RST_N, each code right, DONE after 11 periods, DONE low one period after each end, and DONE and the code held for six periods once START falls
+   * - start_pulsed
+     - START high again in periods 3, 7, 8 and 11 of a conversion is ignored, DONE stays low and the outputs hold the last code until the end, the code is right, and DONE and the code hold for four periods after it
+   * - reset
+     - RST_N low in the middle of a conversion and after DONE clears COARSE, FINE and DONE within 1 ns, they stay clear while RST_N is low with START high, and the next conversion is right
+   * - clock_stopped
+     - CLK held low, then high, for 50 periods in the middle of a conversion, DONE stays low, and the conversion ends right after 11 rising edges in all
+   * - past_span
+     - 939.3, 945, 1200 and 5000 units give 939
+   * - coarse_boundaries
+     - 116k − 0.7, −0.3, +0.3 and +0.7 units, and 116k + 5.2 and + 5.8 units on both sides of the coarse decision, for k = 1 to 7, and both sides of the fine MSB (116k + 63.2 and + 63.8 units, k = 0 to 7)
+   * - span_ends
+     - 0, 0.3, 0.7, 938.3 and 938.7 units
+
+``python3 -m hescap.sar_bench`` on this tree ran 187 checks and printed ``failures = 0``. ``tests/faults/thermometer_one_short.patch`` decodes the coarse thermometer one segment short. With it applied to a copy of the tree (``git archive HEAD`` unpacked, then ``patch -p1``), the same command printed ``failures = 68``: every coarse boundary and fine MSB point, four of the six back-to-back conversions, the start_pulsed conversion, both conversions of the reset and clock_stopped cases, and the span end at 938.3 units. The points past the span still give 939 with the fault. ``tests/test_sar_bench.py`` runs both. No case fails on the present RTL.
+
+Transfer curve
+~~~~~~~~~~~~~~
+
+``make transfer`` finds every transition from code 0 to full scale. The model first converts a sweep in steps of 0.5 Cu from −5.17 Cu to 10 Cu above the full array, and two points at 1.5 and 3 times the full array. For each code k from 1 to 939 the last point below k and the first at or above it bracket its transition, and eight rounds of bisection, each one run of the model for all 939 brackets, narrow it to 0.002 LSB. A transition is the lowest C_sens that gives code k or more, so a code that is never reached has a width of zero. The DNL and INL are endpoint figures. The LSB is the span from the first to the last transition over 938, the DNL of code k is its width over that LSB less one, and the INL of code k is its transition's distance from the straight line through the two end transitions. ``dnl_lsb`` and ``inl_lsb`` are the largest magnitudes, and a code narrower than the search's resolution counts as missing. The sweep also lists any drop of the code as C_sens rises, and fails when it does not run from code 0 to 939.
+
+``transfer.csv`` holds, for each code, its lower transition (fF), its width (fF), its DNL and its INL. ``hescap.transfer.transfer(parameters, folder)`` returns the same as a dictionary. With fine6 at 630 fF in place of 640 fF, ``tests/test_transfer.py`` finds codes 116c + 63 missing for c = 0 to 7 and code 122 two units wide.
+
+``python3 -m hescap.model --nominal build/model/nominal/parameters.txt`` and then ``make transfer PARAMETERS=build/model/nominal/parameters.txt`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal parameters
+   * - LSB (endpoints)
+     - 10.0000 fF
+   * - first transition against half an LSB
+     - +0.0003 LSB
+   * - ``dnl_lsb``
+     - 0.0000
+   * - ``inl_lsb``
+     - 0.0000
+   * - missing codes
+     - none
+   * - code drops up to 3 times the full array
+     - none
+   * - CPU time
+     - 4.4 s (9,423 conversions)
+
+The nominal converter is ideal by construction, so these figures show only that the search finds the transitions to within its resolution.
+
+Temperature read
+~~~~~~~~~~~~~~~~
+
+``make temperature`` converts the bench sensor C = Co(θ) + (S·P + NL(P))(θ), with Co = 0.5 pF, S = 1.25 pF/bar and NL = 0.025·7.5 pF·4·(P/6)(1 − P/6). Co scales by 1 − 59 ppm/C·(θ − 27 C) and the pressure part by 1 − 222 ppm/C·(θ − 27 C), as the tc1 of the sensor's capacitors in the benches, whose decks set no tnom, so ngspice takes its default of 27 C. The sensor is read at −40, −20, 0, 27, 50 and 85 C and at 0, 1, 2.5, 4 and 6 bar, with the converter held at one set of parameters. The pressure is recovered from code·Cu with the sensor model at the known temperature, by the root of its quadratic inside the span, and once more with the 27 C model to show the error that an uncompensated read leaves. ``temperature.csv`` holds every point with both recovered pressures and their errors.
+
+``make temperature PARAMETERS=build/model/nominal/parameters.txt`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Largest error, compensated
+     - Largest error, read with the 27 C model
+   * - −40 C
+     - +0.0037 bar
+     - +0.0980 bar
+   * - −20 C
+     - −0.0025 bar
+     - +0.0712 bar
+   * - 0 C
+     - +0.0038 bar
+     - +0.0445 bar
+   * - 27 C
+     - −0.0031 bar
+     - −0.0031 bar
+   * - 50 C
+     - +0.0026 bar
+     - −0.0355 bar
+   * - 85 C
+     - +0.0038 bar
+     - −0.0887 bar
+
+The largest error is 0.0038 bar, 0.063 % of the 6 bar span, which is the rounding of the code to half a unit over the sensor's slope. Read with the 27 C model it is 0.0980 bar, 1.633 % of the span, at −40 C and 6 bar. The run took 2.0 s of CPU.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+No parameter set has been fitted from transistor simulations yet, so every figure above comes from the nominal design values, and ``make transfer`` and ``make temperature`` must be run again with the tt set. The model has not been compared with a transistor conversion. It holds one set of parameters at every temperature, so ``make temperature`` moves the sensor and not the converter. It carries no noise, settling or charge injection other than what ``shift`` stands for. The SAR bench runs with the nominal parameters only. Neither the SAR bench nor its fault is yet an entry of the sign-off configuration.

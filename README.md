@@ -93,9 +93,9 @@ make test
 | `xschem/` | one leaf cell a schematic, netlisted into `build/xschem/` |
 | `layout/` | the Magic script that draws the fine array into `build/layout/`, and the script of its picture |
 | `spice/` | charge_amp, pca, hescap_analog and hescap, above the leaves |
-| `rtl/`, `sim/` | SAR logic and its co-simulation wrapper |
+| `rtl/`, `sim/` | SAR logic, its co-simulation wrapper, the real-number model of the converter, its runner and the SAR bench |
 | `benches/` | ngspice testbenches, one a figure group |
-| `hescap/` | measurement code for the benches |
+| `hescap/` | measurement code for the benches, and the model's conversions, transfer curve and temperature read |
 | `tests/` | tests of the measurement code and the logic (the SAR in Icarus and co-simulated in ngspice through its bridges), test decks in `tests/cases/`, planted faults |
 | `signoff/` | sign-off configurations (the converter and the drawn fine array), locked limits, the pending list, and the crossed corners in `signoff/crossings/` |
 | `doc/` | design notes, the design review and the picture of the drawn fine array |
