@@ -81,6 +81,14 @@ module sar_bench;
               $sformatf("COARSE %b FINE %b DONE %b, expected all clear", COARSE, FINE, DONE));
     endtask
 
+    // Wait some periods, DONE and the code held
+    task automatic check_held(input string name, input int periods, input int code);
+        repeat (periods) @(negedge CLK);
+        check(name, DONE === 1'b1 && code_now() == code,
+              $sformatf("DONE %b and code %0d %0d periods later, expected DONE 1 and code %0d",
+                        DONE, code_now(), periods, code));
+    endtask
+
     // Wait for DONE to rise within a number of clock periods
     task automatic wait_done(input string name, input int periods, output bit risen);
         risen = 1'b0;
@@ -149,10 +157,7 @@ module sar_bench;
 
         // DONE and the code hold until the next START
         held = code_now();
-        repeat (6) @(negedge CLK);
-        check("done_held", DONE === 1'b1 && code_now() == held,
-              $sformatf("DONE %b and code %0d six periods later, expected DONE 1 and code %0d",
-                        DONE, code_now(), held));
+        check_held("done_held", 6, held);
 
         // START during a conversion is ignored, up to its last rise
         $display("case start_pulsed");
@@ -174,11 +179,7 @@ module sar_bench;
         check("start_pulsed length", DONE === 1'b1 && rises - started + 1 == CONVERSION_PERIODS,
               $sformatf("DONE %b after %0d rises", DONE, rises - started + 1));
         check_code("start_pulsed", 652.6);
-        held = code_now();
-        repeat (4) @(negedge CLK);
-        check("start_pulsed idle", DONE === 1'b1 && code_now() == held,
-              $sformatf("DONE %b and code %0d four periods after the end, expected DONE 1 and code %0d",
-                        DONE, code_now(), held));
+        check_held("start_pulsed idle", 4, code_now());
 
         // RST_N clears the outputs at once, mid-conversion and after it
         $display("case reset");
