@@ -17,7 +17,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 
 .PHONY: all netlists sar layout test crossings clean
 
-all: netlists sar layout
+all: netlists sar model layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,24 @@ sar: $(SAR_VVP)
 $(SAR_VVP): rtl/hescap_sar.sv sim/hescap_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s hescap_sar_cosim $^
+
+# Real-number model of the converter, and the records that run through it
+MODEL_VVP := $(BUILD)/model/hescap_model.vvp
+PARAMETERS ?= $(BUILD)/model/tt/parameters.txt
+
+.PHONY: model transfer temperature
+
+model: $(MODEL_VVP)
+
+$(MODEL_VVP): rtl/hescap_sar.sv rtl/hescap_model.sv sim/hescap_model_run.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s hescap_model_run $^
+
+transfer: model
+	python3 -m hescap.transfer $(PARAMETERS) --out $(BUILD)/model
+
+temperature: model
+	python3 -m hescap.temperature $(PARAMETERS) --out $(BUILD)/model
 
 layout: $(LAYOUTS)
 
