@@ -1,14 +1,15 @@
 Hescap residues at half an LSB through the real phase sequence
 .include include/bench_common.sp
 
-.param clock_hz=100k reset_release=2u first_precharge=1u t_switch=1 vref_first=0.9 vref_second=0.9
+.param clock_hz=100k reset_release=2u first_precharge=1u t_switch=1
+.param vref_first=0.9 vref_second=0.9 stray=20p
 
-* sensor in fF, placed before the transient, and 20 pF of stray on each terminal
+* sensor in fF, placed before the transient, and the stray on each terminal
 vsensor sensor_ff 0 4640
 vfemto femto 0 1
 xsensor vg exc sensor_ff femto bench_capacitor
-cstray_exc exc 0 20p
-cstray_vg vg 0 20p
+cstray_exc exc 0 {stray}
+cstray_vg vg 0 {stray}
 
 * front end with the trial code from the bench in place of the SAR
 xfront avdd dvdd 0 vref exc vg clk rst_n keep ft6 ft5 ft4 ft3 ft2 ft1 ft0
@@ -108,7 +109,13 @@ let half_upper = @c.xfront.xhalf1.c1[capacitance]
 let half_lower = @c.xfront.xhalf2.c1[capacitance]
 let half_ff = half_upper*half_lower/(half_upper + half_lower)*1e15
 let csens_ff = cref_ff + bit0_ff/2 - half_ff
-print cref_ff bit0_ff half_ff csens_ff
+
+* sum CF
+let cf_ff = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let cf_ff = cf_ff + @c.xfront.xamp.xcf{$unit}.c1[capacitance]*1e15
+end
+print cref_ff bit0_ff half_ff csens_ff cf_ff
 alter vsensor = csens_ff
 
 tran 200n $&t_end

@@ -878,7 +878,7 @@ The model converts in Icarus with the SAR's own RTL. ``rtl/hescap_model.sv`` ins
    C_VG    = C_stray,VG + C_sens + Σ C_fine,i + Σ C_segment,k + C_half + C_parasitic
    T       = (A/2)·CF/(C_VG + CF)
    r       = VREF·(C_sens + C_half − C_trial)/CF · T/(1 + T) + shift
-   KEEP    = r > 0
+   KEEP    = r ≥ 0
 
 .. list-table::
    :header-rows: 1
@@ -939,7 +939,7 @@ The model converts in Icarus with the SAR's own RTL. ``rtl/hescap_model.sv`` ins
      - sensor
      -
 
-Cu is 10 fF in the nominal set. The stray on EXC is driven and does not appear. Since only the sign of r sets the code, VREF, A and CF act only through shift, which moves every threshold down by shift·CF/(VREF·T/(1 + T)) of sensor capacitance. A residue of exactly zero rejects the trial, where the comparator keeps a bit at OUTP ≤ OUTN, so the two differ on the threshold itself only. The code reads the sensor in fine units Cu = Σ C_fine,i / 127, and with the nominal parameters it is round(C_sens/Cu) inside the span and 939 above it.
+Cu is 10 fF in the nominal set. The stray on EXC is driven and does not appear. Since only the sign of r sets the code, VREF, A and CF act only through shift, which moves every threshold down by shift·CF/(VREF·T/(1 + T)) of sensor capacitance. A residue of exactly zero keeps the trial, as the comparator keeps a bit at OUTP ≤ OUTN. The code reads the sensor in fine units Cu = Σ C_fine,i / 127, and with the nominal parameters it is round(C_sens/Cu) inside the span and 939 above it.
 
 The parameters are read at time 0 from the file that ``+parameters=FILE`` names, one name and value a line, with ``#`` starting a comment. Every one of the 21 names must be given exactly once. A missing, unknown or repeated name, a value that is not a number, or a VREF, CF or A that is not positive stops the run with ``$fatal`` and a non-zero exit.
 

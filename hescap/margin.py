@@ -14,6 +14,7 @@ TRIP_DECK = ROOT / "benches" / "comparator_trip.sp"
 CELL_FOLDER = ROOT / "build" / "xschem"
 SEARCH_REACH_MV = 63.9
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+CONDITION_LINE = ".param vref_first="
 
 
 def inline(path, skip=CELL_FOLDER):
@@ -82,7 +83,7 @@ def run_ngspice(folder, name, text):
     """Run one deck in the run folder and return what it printed."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    print(f"margin: running {deck.name}", flush=True)
+    print(f"running {deck.name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -109,8 +110,23 @@ def margins(residue_keep, residue_reject, trip_keep, trip_reject, decisions_righ
     return keep, reject, (smaller if decisions_right else -abs(smaller))
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+def set_conditions(deck, conditions, line_start=CONDITION_LINE):
+    """The deck with named values of one .param line replaced, each of which must be there."""
+    lines = deck.splitlines()
+    found = [k for k, line in enumerate(lines) if line.startswith(line_start)]
+    if len(found) != 1:
+        raise MeasureError(f"the deck holds {len(found)} lines that start with {line_start!r}, expected 1")
+    words = dict(word.split("=", 1) for word in lines[found[0]].split()[1:])
+    unknown = set(conditions) - set(words)
+    if unknown:
+        raise MeasureError(f"the deck's conditions hold no {', '.join(sorted(unknown))}")
+    words.update(conditions)
+    lines[found[0]] = ".param " + " ".join(f"{name}={value}" for name, value in words.items())
+    return "\n".join(lines) + "\n"
+
+
+def strobe_pair(folder, conditions=None):
+    """The residues of the front end's strobe pair and the comparator's trip points at their common modes."""
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist_path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     netlist = netlist_path.read_text()
@@ -119,9 +135,12 @@ def main():
     # Run the front end's strobe pair
     (folder / "fine_bit0.txt").write_text("\n".join(bit_devices(netlist)) + "\n")
     deck = inline(FRONT_DECK)
+    if conditions:
+        deck = set_conditions(deck, conditions)
     title, body = deck.split("\n", 1)
     front = figures(run_ngspice(folder, "front", f"{title}\n{preamble}{body}"),
-                    ["csens_ff", "residue_keep_mv", "residue_reject_mv", "decisions_right", "cm_keep", "cm_reject"])
+                    ["csens_ff", "bit0_ff", "half_ff", "cf_ff", "residue_keep_mv", "residue_reject_mv",
+                     "decisions_right", "cm_keep", "cm_reject"])
 
     # Search the comparator's trip point at each strobe's common mode
     deck = inline(TRIP_DECK)
@@ -131,10 +150,14 @@ def main():
                    ["trip_keep_mv", "trip_reject_mv"])
     if abs(trip["trip_reject_mv"] - trip["trip_keep_mv"]) > SEARCH_REACH_MV:
         raise MeasureError("the second trip-point search ran to the end of its reach")
+    return {**front, **trip}
 
-    keep, reject, margin = margins(front["residue_keep_mv"], front["residue_reject_mv"],
-                                   trip["trip_keep_mv"], trip["trip_reject_mv"], front["decisions_right"] > 0.5)
-    for name, value in {**front, **trip}.items():
+
+def main():
+    pair = strobe_pair(pathlib.Path(os.environ["SIGNOFF_DIR"]))
+    keep, reject, margin = margins(pair["residue_keep_mv"], pair["residue_reject_mv"],
+                                   pair["trip_keep_mv"], pair["trip_reject_mv"], pair["decisions_right"] > 0.5)
+    for name, value in pair.items():
         print(f"{name} = {value:.6g}")
     print(f"margin_keep_mv = {keep:.4f}")
     print(f"margin_reject_mv = {reject:.4f}")

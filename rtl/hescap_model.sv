@@ -95,8 +95,9 @@ module hescap_model (
         if ($isunknown(segment) || $isunknown(fine_trial)) begin
             keep <= 1'bx;
         end else begin
+            // A trial is kept when OUTP is at or below OUTN, a residue of zero included
             residue = settled_residue(segment, fine_trial, CSENS_FF);
-            keep <= (residue > 0.0);
+            keep <= (residue >= 0.0);
         end
     end
 
