@@ -44,11 +44,18 @@ $(MODEL_VVP): rtl/hescap_sar.sv rtl/hescap_model.sv sim/hescap_model_run.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s hescap_model_run $^
 
-transfer: model
+transfer: model $(PARAMETERS)
 	python3 -m hescap.transfer $(PARAMETERS) --out $(BUILD)/model
 
-temperature: model
+temperature: model $(PARAMETERS)
 	python3 -m hescap.temperature $(PARAMETERS) --out $(BUILD)/model
+
+# Fit the model at tt from the block runs of the model bench, about 9 minutes of CPU
+$(BUILD)/model/tt/parameters.txt:
+	rm -rf $(BUILD)/model/tt_run
+	signoff sim signoff/hescap.toml model --corner tt --out $(BUILD)/model/tt_run
+	@mkdir -p $(@D)
+	cp $(BUILD)/model/tt_run/spec/model/tt/parameters.txt $@
 
 layout: $(LAYOUTS)
 

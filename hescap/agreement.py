@@ -102,7 +102,7 @@ def main():
 
     # Measure the strobe pair of the margin bench, at its reference and strays
     pair = margin.strobe_pair(folder, {"vref_first": f"{PAIR_VREF:g}", "vref_second": f"{PAIR_VREF:g}",
-                                       "stray": f"{PAIR_STRAY_FF:g}f"})
+                                       "stray": f"{PAIR_STRAY_FF / 1000:g}p"})
     keep, reject, residue_margin = margin.margins(pair["residue_keep_mv"], pair["residue_reject_mv"],
                                                   pair["trip_keep_mv"], pair["trip_reject_mv"],
                                                   pair["decisions_right"] > 0.5)
