@@ -50,6 +50,16 @@ transfer: model
 temperature: model
 	python3 -m hescap.temperature $(PARAMETERS) --out $(BUILD)/model
 
+# Plots of the datasheet, from a sign-off run folder and the model's records
+SPEC ?= $(BUILD)/signoff/hescap/spec
+TRANSFER_CSV ?= $(BUILD)/model/transfer.csv
+TEMPERATURE_CSV ?= $(BUILD)/model/temperature.csv
+
+.PHONY: plots
+
+plots:
+	python3 -m hescap.plots --spec $(SPEC) --transfer $(TRANSFER_CSV) --temperature $(TEMPERATURE_CSV) --out doc
+
 layout: $(LAYOUTS)
 
 # Magic exits with status 0 when its script stops on an error, so the old GDS is removed first and the new one must exist
