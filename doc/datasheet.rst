@@ -150,7 +150,7 @@ The code reads the sensor in units of Cu, so the capacitance is code·Cu, and it
 Conversion
 ----------
 
-Each bit takes one clock period. While CLK is low the front end precharges, with the reset switch closed and EXC at VSS. While CLK is high it evaluates: the reset switch opens, EXC rises to VREF and the plates of the trial bits fall to VSS. The comparator strobes on the falling edge of CLK, and the SAR takes its decision on the next rising edge, at which it also sets the next trial code.
+Each bit takes one clock period. While CLK is low the front end precharges, with the reset switch closed and EXC at VSS. While CLK is high it evaluates. The reset switch opens, and then EXC rises to VREF and the plates of the trial bits fall to VSS. The comparator strobes on the falling edge of CLK, and the SAR takes its decision on the next rising edge, at which it also sets the next trial code.
 
 .. list-table::
    :header-rows: 1
@@ -177,8 +177,8 @@ Performance
 
 Every figure in the table below comes from the ``signoff run signoff/hescap.toml`` of |tree|, except ``fine_array_dnl``, which comes from the ``signoff run signoff/fine_array.toml`` of the same tree. Each figure is the worst over the corners and samples of its row, and the view says what was simulated:
 
-- schematic: the leaf cells as xschem schematics with the kit's devices, junction areas and estimated wire loads, with the drawn fine array extracted and put back in place of its schematic (every bench simulates the extracted fine array);
-- extracted: the drawn and extracted fine array alone;
+- schematic: the leaf cells as xschem schematics with the kit's devices, junction areas and estimated wire loads, with the drawn fine array extracted and put back in place of its schematic (every bench simulates the extracted fine array).
+- extracted: the drawn and extracted fine array alone.
 - model: the real-number SystemVerilog model of the converter, with its parameters fitted from block simulations at the same corner.
 
 A stretch row is printed and gates nothing. The code noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The whole-circuit rows (``conversion_typical``, ``code_error``, ``conversion_200k``) convert one point at each corner, 812.05 units at 100 kHz and 811.95 units at 200 kHz on either side of the coarse boundary at code 812, because a conversion on transistors costs several minutes of CPU. The threshold rows (``stray_shift``, ``vref_shift``) place a fine threshold near the top of the span and the coarse threshold at 811/812 from the residues of the front end, and take the larger shift of the two. The power at tt is 0.2565 mW, of which 0.2543 mW is drawn from AVDD (77.0 µA).
