@@ -48,7 +48,7 @@ module sar_reset;
     endtask
 
     initial begin
-        // Power-up: every input undriven
+        // Leave every input undriven at power-up
         clk = 1'bz;
         rst_n = 1'bz;
         start = 1'bz;
