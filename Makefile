@@ -57,3 +57,19 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# SAR logic through the stock OpenROAD flow into build/flow, and the routed netlist co-simulated in
+# the convert bench at tt (about 7 minutes of CPU). Both run outside CI, which runs the flow as the
+# sar_flow bench.
+FLOW_NETLIST := $(BUILD)/flow/orfs/results/ihp-sg13g2/hescap_sar/base/6_final.v
+
+.PHONY: flow gate_cosim
+
+flow:
+	python3 -m hescap.sar_flow --out $(BUILD)/flow
+
+$(FLOW_NETLIST): rtl/hescap_sar.sv $(wildcard flow/*)
+	python3 -m hescap.sar_flow --out $(BUILD)/flow
+
+gate_cosim: all $(FLOW_NETLIST)
+	python3 -m hescap.gate_cosim --flow $(BUILD)/flow --out $(BUILD)/gate_cosim

@@ -25,6 +25,14 @@ module hescap_sar_cosim (
         .done       (done)
     );
 
+`ifdef HESCAP_SDF
+    // Annotate the routed netlist's delays, when that netlist stands in for the RTL. d_cosim dropped
+    // some of the output changes that follow one clock edge at different times, so the outputs
+    // pass through one inertial delay of 2 ns and change together.
+    initial $sdf_annotate(`HESCAP_SDF, sar);
+    assign #2 response = {done, fine, coarse, fine_trial, segment};
+`else
     assign response = {done, fine, coarse, fine_trial, segment};
+`endif
 
 endmodule

@@ -1,5 +1,6 @@
 """SAR logic co-simulated in ngspice through the bridges of the converter."""
 
+import os
 import pathlib
 import shutil
 import subprocess
@@ -34,10 +35,11 @@ def run_cosim(tmp_path):
     for tool in ("ngspice", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    binary = ROOT / "build/sar/hescap_sar.vvp"
+    # The gate-level co-simulation points HESCAP_SAR_VVP at the routed netlist's binary
+    binary = pathlib.Path(os.environ.get("HESCAP_SAR_VVP", ROOT / "build/sar/hescap_sar.vvp"))
     if not binary.exists():
         pytest.fail(f"{binary} is not built (make sar)")
-    shutil.copy(binary, tmp_path)
+    shutil.copy(binary, tmp_path / "hescap_sar.vvp")
     shutil.copy(ROOT / "tests/cases/sar_cosim.sp", tmp_path)
     print("running the co-simulated SAR in ngspice")
     done = subprocess.run(["ngspice", "-b", "sar_cosim.sp"], cwd=tmp_path, capture_output=True, text=True)
