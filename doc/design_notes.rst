@@ -866,3 +866,194 @@ With the fewest conversions that the rows allow (one each in ``convert`` and ``c
 Two more ``bash .ci/run`` on clean clones, after the commits that record these figures, took 33.7 and 36.3 minutes and 179.9 and 203.3 minutes of user CPU with every figure the same, so the same tree varies by about 12 % in CPU time from run to run on this machine. CI thus stays above its budget by 20 to 43 minutes. The added work of this tree (the trip point in ``margin``, ``margin`` at ss_cold and ff_hot, and the ``pressure`` row) costs about 13 minutes, and ``margin`` alone, at 30 samples of two periods and a run-up each, is the largest item.
 
 ``bash .ci/run`` on a clean clone of the tree with those wire loads and with reltol 7e-5 and pivtol 1e-16 took 22.9 minutes on eight cores and 158.3 minutes of user CPU, within the 160 minutes, with SIGNOFF PASS for the fine array and SIGNOFF OPEN for the converter (only the rows listed in signoff/pending open). ngspice's analysis took 1,150 s for ``convert`` (386, 397 and 368 s at tt, ss_cold and ff_hot), 1,042 s for ``convert_200k``, 854 s for ``stray``, 853 s for ``vref``, 387 s for ``power`` and 339 s for ``pressure``, so the ss_cold runs now cost about what the tt runs cost. The margin of 1.7 minutes lies inside the 12 % by which the CPU time of one tree has varied from run to run on this machine, so a rerun may land above 160 minutes, and the model's transistor conversion at each corner and the logic flow, which are still to come, will not fit without a cheaper conversion.
+
+SAR logic and its flow
+----------------------
+
+hescap_sar holds the trial register (three coarse and seven fine bits), the thermometer decoder of the seven coarse segments, a four-bit step counter, the output registers and DONE, 25 registers in all, each cleared asynchronously by RST_N. The trial code (SEGMENT and FINE_TRIAL) changes on the CLK rise, the comparator strobes on the CLK fall, and KEEP is taken on the next rise. In each step exactly one register takes KEEP into its next state, so a slow decision can only move that one bit. The outputs of the logic are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Bits
+     - Source
+     - Load in the flow
+   * - SEGMENT
+     - 7
+     - decoded from the coarse trial register, without a register of its own
+     - 15 fF (level shifter and wire)
+   * - FINE_TRIAL
+     - 7
+     - fine trial register
+     - 15 fF
+   * - COARSE, FINE
+     - 3, 7
+     - output registers, loaded after the last fine decision
+     - 50 fF (pin)
+   * - DONE
+     - 1
+     - register, set with COARSE and FINE and cleared when START is taken
+     - 50 fF (pin)
+
+Review of the RTL
+~~~~~~~~~~~~~~~~~
+
+The RTL was reviewed against the conversion sequence of the architecture and left unchanged, because every whole-circuit bench depends on its cycle timing. No functional fault was found. Three points matter to an integrator:
+
+#. RST_N has no synchroniser. If it is released within the recovery window of a CLK rise while START is high, some registers can take the first step while others are still held, for example the step counter at 1 with the coarse trial still cleared, and the first conversion is then wrong. A release with START low is harmless, because the reset state and the idle state are the same. You must therefore release RST_N while CLK is low or stopped, as every bench does, or while START is low. A synchroniser would take the first START two periods later and so move every whole-circuit bench.
+#. The segments are decoded from the coarse trial register, so a segment can glitch for under a nanosecond after a CLK rise (SEG1 when the coarse trial goes from 100 to 010). The plate drivers act only in the evaluate phase, about 80 ns later, so only the level shifters switch.
+#. The unused step values 11 to 15 count up to 0 within five periods, so an upset of the step counter ends in idle.
+
+Constraints
+~~~~~~~~~~~
+
+``flow/constraint.sdc`` holds one clock and the port budgets below. Times count from CLK at the pin, where the phase generator takes it too, so the clock tree's latency is part of every port path once the tree is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Constraint
+     - Reason
+   * - CLK
+     - 5 µs period
+     - the 200 kHz stretch rate, the tighter of the two clock rates
+   * - KEEP
+     - input delay 0 to 500 ns after the CLK fall
+     - the comparator decides within 500 ns of its strobe, and the SAR takes KEEP on the next rise
+   * - START
+     - input delay 0 to 2.5 µs after the CLK rise
+     - synchronous to CLK from the host's logic, which may change it right at the edge
+   * - RST_N
+     - input delay 0 to 2 µs after the CLK fall, with recovery and removal checks
+     - the release rule above, timed as a release in the low phase of CLK
+   * - SEGMENT, FINE_TRIAL
+     - output delay of 4,950 ns, so the code must arrive within 50 ns of the CLK rise
+     - the evaluate phase moves the plates about 80 ns after the rise
+   * - COARSE, FINE, DONE
+     - output delay of half a period, 50 fF each
+     - the host reads them with its own registers at least half a period after the rise that sets them
+   * - drivers
+     - sg13g2_buf_4 on CLK, RST_N and START, sg13g2_inv_1 on KEEP
+     - the chip's logic, and the comparator's DVDD output stage
+   * - derate
+     - 5 % early and late, on cells and nets
+     - on-chip variation, also set again in the timing sessions
+
+Flow settings
+~~~~~~~~~~~~~
+
+``python3 -m hescap.sar_flow`` runs the stock OpenROAD-flow-scripts flow of ``$FLOW_HOME`` (platform ihp-sg13g2) with ``flow/config.mk``, in ``$SIGNOFF_DIR`` or the folder that ``--out`` names, and then times the routed design in one OpenROAD session for each corner (``flow/timing.tcl``): the slow Liberty (1.08 V, 125 °C) for setup and recovery, the fast one (1.32 V, −40 °C) for hold and removal, each with the routed SPEF of OpenRCX. A third session at the typical Liberty writes the SDF for the gate-level co-simulation and estimates the power. ``make flow`` runs it into ``build/flow``. Settings that differ from the platform's defaults:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - the RTL is SystemVerilog
+   * - CORNERS
+     - slow fast, with SLOW_LIB_FILES and FAST_LIB_FILES
+     - the flow then repairs setup at the slow corner and hold at the fast one, as the timing sessions judge them
+   * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
+     - 0.1 ns each
+     - leaves room for the 5 % derate and for the difference between the flow's estimate and the routed parasitics
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 µm
+     - Liberty's fanout limit of 8 binds the clock tree too, at the leaves and at the root
+   * - SKIP_CTS_REPAIR_TIMING with POST_CTS_TCL
+     - 1, ``flow/post_cts.tcl``
+     - the hook sets ``::clock_tree_built``, reads the SDC again (from HESCAP_SDC, since ORFS has unset SDC_FILE by then) so that the clock is propagated, and then repairs timing and legalises the placement
+   * - MAKE_TRACKS
+     - ``flow/make_tracks.tcl``: 0.48 µm across and 0.42 µm up on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid. With its tracks and its layer adjustment of 0.05 the route stage took 141 s of CPU (64 s in global routing alone) against 43 to 64 s
+   * - FASTROUTE_TCL
+     - ``flow/fastroute.tcl``: layer adjustment 0.3
+     - as above
+   * - FILL_CELLS
+     - sg13g2_fill_1 and sg13g2_fill_2
+     - decaps are clean only when placed before detailed routing, and the stock flow fills after it
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 35 %, 0.60
+     - a small square core. 25 % and 0.45 routed in the same time.
+   * - IO_CONSTRAINTS
+     - ``flow/pins.tcl``
+     - CLK, RST_N, START and KEEP on the left, the trial code on the right towards the level shifters, the result at the bottom
+
+The script fails if a stage stops, if a report or log is missing or cannot be read, if the routing DRC report and the router's log disagree on the count, if the antenna checks of the router and of the final database disagree, if any driver other than the clock tree's dummy loads lacks parasitics, or if ``check_setup`` reports anything. ``tests/test_sar_flow.py`` checks its readers against known reports and garbled ones. The flow's own ``make lvs`` is not used.
+
+Results of the flow
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/hescap.toml sar_flow --corner tt`` printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - violations (routing DRC and antenna nets)
+     - 0
+     - flow_violations, at most 0
+   * - setup_slack_ns (slow corner, derated)
+     - 48.589 ns, CLK to SEGMENT[6] in 1.41 ns against 50 ns
+     - flow_setup_slack, at least 0
+   * - hold_slack_ns (fast corner, derated)
+     - 0.186 ns, FINE[0] back into its own register
+     - flow_hold_slack, at least 0
+
+The recovery slack of RST_N is 499 ns at the slow corner and the removal slack 2.5 µs at the fast one. The design has 179 cells besides fill (25 registers, 5 clock buffers, 3 dummy clock loads and 41 buffers from timing repair), 2,700 µm² of cells at 41 % utilisation of a 6,592 µm² core, on a die 118.5 µm square that mostly holds the platform's power ring. The clock tree's latency is 0.33 to 0.37 ns at the slow corner. At the typical corner with OpenSTA's default switching activity and a 200 kHz clock the logic draws 0.94 µW (0.78 µA from DVDD), of which 33 nW is leakage, against the 5 µA of the budget. The CPU time of each stage, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - CPU time
+   * - synthesis
+     - 5.7 s
+   * - floorplan
+     - 9.5 s
+   * - placement
+     - 13.9 s
+   * - clock tree and timing repair
+     - 9.2 s
+   * - global and detailed routing
+     - 50.8 s
+   * - finish (fill, extraction, reports, GDS)
+     - 14.8 s
+   * - timing at three corners
+     - 1.2 s
+   * - whole bench (``signoff sim``, user and system)
+     - 107 s
+
+``make flow`` gave the same figures with 119 s of CPU in the flow while another run shared the machine.
+
+Reset test
+~~~~~~~~~~
+
+``sim/sar_reset.sv`` starts with every input undriven, asserts RST_N, sets CLK, START and KEEP to X, and then runs CLK with RST_N held, stops CLK high and then low, releases RST_N in the low phase with START and KEEP known, idles with KEEP unknown (the comparator has not strobed yet), converts once with known decisions, and asserts RST_N again in the middle of a second conversion. After every CLK rise and fall it counts the output bits that are X or Z, 64 checks of 25 bits. ``python3 -m hescap.sar_reset`` runs it in Icarus and prints ``unknown_outputs``, and it fails when the testbench stops early or a check line cannot be read. ``tests/test_sar_reset.py`` checks the reader and shows that the test catches a trial register left out of the reset.
+
+``signoff sim signoff/hescap.toml sar_reset --corner tt`` printed unknown_outputs = 0 (row logic_reset, at most 0) in 1.0 s. The same testbench on the routed netlist with the kit's cell models, with ``--netlist``, also gives 0, and its 64 lines of output bits are identical to the RTL's.
+
+Gate-level co-simulation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make gate_cosim`` runs outside CI. It builds an Icarus binary of ``6_final.v`` with the kit's cell models, the wrapper ``sim/hescap_sar_cosim.sv`` and the typical-corner SDF of the flow, runs the reset test and ``tests/test_sar_cosim.py`` on the routed netlist, and then runs the ``convert`` bench at tt through ``signoff sim`` in ``build/gate_cosim/project``. That folder links the project's benches, netlists and layouts and holds the gate-level binary as ``build/sar/hescap_sar.vvp``, so the deck's ``$ROOT`` names the gate-level binary and every other input is the project's own.
+
+``make gate_cosim`` converted 812.05 units at the coarse boundary from code 6 to 7 to code 812 (coarse 6, fine 116, error −0.05 LSB), with DONE at 103.10 µs, the same code as the RTL in the latest CI run. It took 437 s of ngspice analysis (386 s for the RTL run in CI) and 7.2 minutes of CPU in all. In the bridge test the trial code of the routed netlist reaches the output bridges 3.8 ns after CLK crosses the input bridge's threshold, of which 2 ns is the wrapper's output delay (see the failures below).
+
+Failures met in the flow and the co-simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+#. The routed netlist in zero-delay Icarus failed 154 of the conversions of ``tests/sar_check.sv``. The testbench reads the code in the same time step in which DONE rises, and computes KEEP combinationally from the trial code, so it races with the registers of a netlist, which do not all change in one step. With KEEP strobed on the CLK fall and the outputs compared with the RTL's at every CLK fall over three conversions, the routed netlist with its typical delays and the RTL agree. It is a limit of that testbench, not of the logic.
+#. Icarus's SDF reader stops at OpenSTA's COND expressions, at header triples without a typical value and at empty delay lists, and warns at every TIMINGCHECK. ``hescap/gate_cosim.py`` drops the conditional copies of each delay (OpenSTA writes each one unconditionally as well), the header triples and the timing checks, fills an empty rise or fall delay from the other, and fails if the binary then complains about the SDF.
+#. With the SDF annotated, d_cosim dropped some of the output changes that follow one clock edge at different times: in ``tests/cases/sar_cosim.sp`` SEG3 stayed high at the second trial, and both conversions gave wrong trials. The zero-delay netlist and a test module whose two outputs change 1.0 and 1.3 ns after one input passed. Under the define HESCAP_SDF the wrapper therefore passes all outputs through one inertial delay of 2 ns, so they change together, and the test passes. Glitches shorter than 2 ns then do not reach the analog part.
+
+Not run
+~~~~~~~
+
+``signoff run`` was not run. The flow's GDS was neither checked by KLayout's DRC nor by LVS, and the routing DRC is the detailed router's own. Timing uses the single RC corner of the platform's OpenRCX rules, and the Liberty corners are 125 °C and −40 °C, so the converter's ss_cold corner (1.08 V, −40 °C) is covered only through the slow Liberty at 125 °C. The gate-level co-simulation ran once, at tt, for one point, and the release hazard of RST_N was not simulated. The ``sar_flow`` bench adds about 1.8 minutes of CPU to CI and ``sar_reset`` about 1 s, against the 1.7 minutes of margin in the latest CI run.

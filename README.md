@@ -86,6 +86,8 @@ make test
 
 `bash .ci/run` installs what it needs, builds everything, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs every block bench once at five crossed corners outside CI, through `signoff/crossings/hescap_crossings.toml`.
 
+`make flow` runs the SAR logic through the stock OpenROAD flow into `build/flow` (about 2 minutes of CPU), as the `sar_flow` bench does in CI. `make gate_cosim` then runs the `convert` bench at tt with the routed netlist in place of the RTL (about 7 minutes of CPU), outside CI.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -93,7 +95,8 @@ make test
 | `xschem/` | one leaf cell a schematic, netlisted into `build/xschem/` |
 | `layout/` | the Magic script that draws the fine array into `build/layout/`, and the script of its picture |
 | `spice/` | charge_amp, pca, hescap_analog and hescap, above the leaves |
-| `rtl/`, `sim/` | SAR logic and its co-simulation wrapper |
+| `rtl/`, `sim/` | SAR logic, its co-simulation wrapper and its reset testbench |
+| `flow/` | the SAR logic's design files for the stock OpenROAD flow, and its timing script |
 | `benches/` | ngspice testbenches, one a figure group |
 | `hescap/` | measurement code for the benches |
 | `tests/` | tests of the measurement code and the logic (the SAR in Icarus and co-simulated in ngspice through its bridges), test decks in `tests/cases/`, planted faults |
