@@ -818,6 +818,15 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
    * - ``pressure``
      - one conversion at 2.5 bar at tt, in the latest CI run
      - 339 s of analysis (377 s in the CI run before)
+   * - ``sar_reset``
+     - the Icarus reset test, ``signoff sim`` at tt
+     - 1.5 s
+   * - ``sar_flow``
+     - the stock flow and three timing sessions, ``signoff sim`` at tt
+     - 107 s (user and system)
+   * - ``make gate_cosim``
+     - ``convert`` at tt with the routed netlist, run outside CI
+     - 437 s of analysis, 432 s of CPU in all
 
 A trace of the failed Newton solves of the ss_cold ``convert`` run (through a library preloaded into ngspice that wraps the OSDI eval function) found about 380 failed solves in the quiet part of evaluate, each of 100 iterations followed by a cut of the step. They failed on the branch currents of the bench capacitors and of the VREF source, which are now built without branch currents (see the design failures).
 
@@ -1037,7 +1046,7 @@ Reset test
 
 ``sim/sar_reset.sv`` starts with every input undriven, asserts RST_N, sets CLK, START and KEEP to X, and then runs CLK with RST_N held, stops CLK high and then low, releases RST_N in the low phase with START and KEEP known, idles with KEEP unknown (the comparator has not strobed yet), converts once with known decisions, and asserts RST_N again in the middle of a second conversion. After every CLK rise and fall it counts the output bits that are X or Z, 64 checks of 25 bits. ``python3 -m hescap.sar_reset`` runs it in Icarus and prints ``unknown_outputs``, and it fails when the testbench stops early or a check line cannot be read. ``tests/test_sar_reset.py`` checks the reader and shows that the test catches a trial register left out of the reset.
 
-``signoff sim signoff/hescap.toml sar_reset --corner tt`` printed unknown_outputs = 0 (row logic_reset, at most 0) in 1.0 s. The same testbench on the routed netlist with the kit's cell models, with ``--netlist``, also gives 0, and its 64 lines of output bits are identical to the RTL's.
+``signoff sim signoff/hescap.toml sar_reset --corner tt`` printed unknown_outputs = 0 (row logic_reset, at most 0) in 1.0 s of wall time. The same testbench on the routed netlist with the kit's cell models, with ``--netlist``, also gives 0, and its 64 lines of output bits are identical to the RTL's.
 
 Gate-level co-simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~
