@@ -170,7 +170,7 @@ Each bit takes one clock period. While CLK is low the front end precharges, with
 
 START is sampled on the rising edge of CLK, and the first trial is set on that edge. DONE rises on the tenth rising edge after it, and the next conversion can start on the edge after that, so a conversion takes 11 periods (110 µs at 100 kHz). COARSE and FINE change only on the edge at which DONE rises, and hold until DONE rises again or RST_N falls, so you can read them at any time while DONE is high. START during a conversion is ignored. With START held high the conversions run back to back, and DONE is high for one period out of every eleven.
 
-RST_N low clears the SAR, COARSE, FINE and DONE at once, presets the common-mode feedback of the charge amplifier and holds VG at the reference, so the first conversion after a reset is already right. Keep RST_N low while the supplies and VREF come up. The testbenches ramp the supplies in 200 ns, release RST_N 2 µs after the start of the ramp with CLK low, and let CLK first rise 1 µs after the release. The start-up testbench shows the bias within 10% of its final value before a 10 µs supply ramp ends. The logic finishes a conversion correctly with CLK stopped for 50 periods in its middle (SAR testbench, on the model), but no transistor testbench stops the clock, so keep CLK running during a conversion.
+RST_N low clears the SAR, COARSE, FINE and DONE at once, presets the common-mode feedback of the charge amplifier and holds VG at the reference, so the first conversion after a reset is already right. Keep RST_N low while the supplies and VREF come up. RST_N reaches the SAR's registers without a synchroniser, so release it while CLK is low or stopped, or while START is low. A release close to a rising CLK edge with START high can leave some registers in reset and others not, and the first conversion is then wrong. The testbenches ramp the supplies in 200 ns, release RST_N 2 µs after the start of the ramp with CLK low, and let CLK first rise 1 µs after the release. The start-up testbench shows the bias within 10% of its final value before a 10 µs supply ramp ends. The logic finishes a conversion correctly with CLK stopped for 50 periods in its middle (SAR testbench, on the model), but no transistor testbench stops the clock, so keep CLK running during a conversion.
 
 Performance
 -----------

@@ -977,7 +977,97 @@ From Python, ``hescap.model.convert(parameters, sensors_ff, folder)`` compiles t
    * - ``python3 -m hescap.sar_bench``
      - the SAR bench, in ``$SIGNOFF_DIR`` or else ``build/model/sar_bench``
 
-``PARAMETERS`` defaults to ``build/model/tt/parameters.txt``, the set fitted from the block simulations at tt. ``make transfer`` and ``make temperature`` stop with an error while that file does not exist.
+``PARAMETERS`` defaults to ``build/model/tt/parameters.txt``, the set fitted from the block simulations at tt. Where that file does not exist, ``make`` runs the model bench at tt to write it (see Fitting the model), which takes about 10 minutes of CPU.
+
+Fitting the model
+~~~~~~~~~~~~~~~~~
+
+The model bench, ``model`` (``python3 -m hescap.agreement``), fits the parameters at each corner from block runs through the netlist that ``signoff`` gives it, so that the extracted fine array and the corner's models are used, and then converts one point on transistors and in the model. It runs four decks in its run folder, one after another:
+
+#. ``benches/charges.sp`` raises EXC once and then each trial bit in turn through its plate driver, with VG held by a bench charge counter, as ``range`` did before it released the fine bits together. Each bit's charge over VREF is its weight ``fine0`` to ``segment6``.
+#. The margin deck ``benches/margin.sp`` at its own values (VREF 0.9 V, 20 pF on each sensor terminal) runs the front end's strobe pair, with the sensor on the threshold between trial codes 464 and 465, and reads CF, the half unit and bit 0 from the capacitances of the netlist.
+#. ``benches/comparator_trip.sp`` finds the comparator's trip point at the common modes of the two strobes, as in ``margin``.
+#. ``benches/pressure.sp`` converts the bench sensor at 2.5 bar (or ``benches/convert.sp`` a bench capacitance, when the run is given ``--at point=P`` in fine units) after the release of RST_N, with the SAR co-simulated.
+
+The two trials of the pair differ by bit 0 alone, so the keep and reject residues add up to VREF·C(bit 0)/CF·T/(1 + T) whatever the offset, which gives the loop gain T. The OTA's gain follows as A = 2T·(C_VG + CF)/CF with the capacitance on VG of the pair (20 pF, the pair's sensor, the arrays and the half unit), and the model scales it to the 10 pF of the conversion. Half the difference of the two residues is the offset, and with half the mean trip point taken off it is ``shift``. The model then converts C_sens, the sensor's fine units in the transistor run times the fine unit that the same run measured, and the bench prints ``code_diff_lsb``, the magnitude of the difference between the two codes. From the same strobe pair it prints ``residue_margin_mv`` as ``margin`` does, which the project's row residue_margin_extremes reads at ss_cold and ff_hot, and from the conversion ``sensor_code_error_lsb``, which the project's row pressure_code reads at every corner.
+
+In the ``signoff run signoff/hescap.toml`` of a clean clone of the tree that added the model bench (83effef), the model and the transistors gave the same code at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fine unit Cu (fF)
+     - 10.359
+     - 11.317
+     - 9.401
+   * - CF (fF)
+     - 160.10
+     - 175.42
+     - 144.77
+   * - loop gain T with 20 pF on each terminal
+     - 31.5
+     - 17.8
+     - 17.7
+   * - OTA gain A
+     - 82.7 dB
+     - 77.3 dB
+     - 78.2 dB
+   * - shift
+     - −3.43 mV (−0.061 LSB)
+     - −2.68 mV (−0.049 LSB)
+     - −1.93 mV (−0.035 LSB)
+   * - bench sensor at 2.5 bar
+     - 367.53 units
+     - 340.95 units
+     - 400.28 units
+   * - code on transistors
+     - 367
+     - 341
+     - 400
+   * - code of the model
+     - 367
+     - 341
+     - 400
+   * - ``code_diff_lsb``
+     - 0
+     - 0
+     - 0
+   * - ``residue_margin_mv``
+     - 24.88
+     - 24.80
+     - 25.79
+   * - ``transfer`` DNL and INL (LSB)
+     - −0.012, +0.014
+     - −0.012, −0.012
+     - −0.010, −0.013
+
+At tt the sensor lies 0.03 unit above the ideal threshold between 367 and 368, and the shift of −0.061 LSB moves that threshold above it, so both the transistors and the model give 367, an error of 0.53 LSB. The gain comes from a small difference, because T/(1 + T) is 0.969 at tt and 0.947 at the extremes, so a 0.1 % error of the residue split moves A by about 3 % at tt. The code does not depend on A, only the residue's size does.
+
+Outside CI the same bench converted three bench capacitances at tt (``signoff sim signoff/hescap.toml model --corner tt --at point=P``), at both ends of the span and just under the coarse boundary at 464, where the coarse search and the fine preset decide:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (fine units)
+     - Transistors
+     - Model
+   * - 0.3
+     - 0
+     - 0
+   * - 463.8
+     - 464
+     - 464
+   * - 938.7
+     - 939
+     - 939
+
+A residue read at the strobe moves by up to about 1 mV between two runs of decks that describe the same circuit. With the margin deck's strays set from a parameter in place of a literal 20p, and its first .param line split in two, its keep residue at ff_hot went from 25.06 mV (``margin`` in the CI run before) to 25.94 mV (``model``), and the residue margin from 24.91 to 25.79 mV, while the 30 samples at tt gave 6.61 mV at 3σ both times. The shift and the residue margin are therefore known to about 1 mV, which is 0.02 LSB of threshold.
+
+The transfer bench, ``transfer`` (``python3 -m hescap.linearity``), runs ``benches/charges.sp`` at each corner and finds every transition of the model with those weights (see Transfer curve). The half unit, CF, the OTA's gain and the shift move every transition alike, so they keep their design values there and do not touch the DNL or the endpoint INL. The project's row transfer_dnl holds the largest DNL within 0.5 LSB. The planted fault ``coarse_segment_short`` draws coarse segment S3 with 115 units, a slip in the vector range of its instance name. ``signoff sim signoff/hescap.toml transfer --corner tt`` gave a worst DNL of −0.9707 LSB at code 469 on a patched copy, where the coarse decision with its 6-unit fine preset falls, against −0.0117 LSB at code 411 on the clean tree, so the row fails.
 
 SAR bench
 ~~~~~~~~~
@@ -1074,7 +1164,7 @@ The largest error is 0.0038 bar, 0.063 % of the 6 bar span, which is the roundin
 What was not run
 ~~~~~~~~~~~~~~~~
 
-No parameter set has been fitted from transistor simulations yet, so every figure above comes from the nominal design values, and ``make transfer`` and ``make temperature`` must be run again with the tt set. The model has not been compared with a transistor conversion. It holds one set of parameters at every temperature, so ``make temperature`` moves the sensor and not the converter. It carries no noise, settling or charge injection other than what ``shift`` stands for. The SAR bench runs with the nominal parameters only. Neither the SAR bench nor its fault is yet an entry of the sign-off configuration.
+The model holds one set of parameters at every temperature, so ``make temperature`` moves the sensor and not the converter. It carries no noise, settling or charge injection other than what ``shift`` stands for, and its shift is measured at the first trials after reset on one threshold (464/465). The SAR bench runs with the nominal parameters only. The model was compared with the transistors at one point a corner in CI and at three more points at tt outside it, and not at ss_cold or ff_hot beyond the bench sensor.
 
 SAR logic and its flow
 ----------------------

@@ -159,7 +159,7 @@ The first cut was simulated whole at the typical corner, and its blocks one at a
      - An operating point or AC analysis before the transient left d_cosim without ports, so the SAR never ran.
      - fatal
      - A deck with d_cosim runs one transient and nothing else. The fine unit is read in the same transient by a charge meter on a probe copy of the array.
-     - ``convert``, ``power``, ``pressure``, ``convert_200k``
+     - ``convert``, ``power``, ``convert_200k``, ``model``
 
 Review of the converting circuit
 --------------------------------
@@ -179,7 +179,7 @@ The converting circuit was built from a clean clone, its netlists read device by
      - While RST_N was low the OTA alone charged VG's 36 pF, so at ss_cold VG was 80 mV short of VREFF when RST_N rose and the CMFB preset stored that state. The first trial after reset decided wrong at ss_cold (keep residue −14.9 mV in ``margin`` without mismatch), and the coarse overlap hid it in ``convert``.
      - serious
      - A switch holds VG at VREFC, the filter's reference node, while RST_N is low. The run-up is then shortened to a first trial 1 µs after the release.
-     - ``margin`` over 30 samples at tt, and the project's row residue_margin_extremes at ss_cold and ff_hot without mismatch
+     - ``margin`` over 30 samples at tt, and the project's row residue_margin_extremes on the same strobe pair in ``model`` at ss_cold and ff_hot without mismatch
    * - 26
      - The comparator's trip point had σ of 3.9 mV at tt and 4.8 mV at ff_hot in OUTN − OUTP, mostly from the latch through a preamplifier gain of about 4.6, and the margin figure left it out. The comparator bench's search spanned ±3.94 mV and clipped larger offsets.
      - serious
@@ -203,6 +203,6 @@ The converting circuit was built from a clean clone, its netlists read device by
    * - 30
      - The README's first command (the pressure bench) was run by no row, and the review table named ``convert`` at both ends of the span for finding 23.
      - minor
-     - The project's row pressure_code runs the pressure bench at 2.5 bar at tt, and every "covered by" line names a run that exists.
-     - ``pressure``
+     - The project's row pressure_code holds the code of the bench sensor at 2.5 bar, the README's first command, which the model bench converts at every corner with the same deck, and every "covered by" line names a run that exists.
+     - ``model``
 
