@@ -412,15 +412,15 @@ Every sample decides right, with at least 9.9 mV to spare.
 
 .. figure:: transfer_linearity.png
 
-   DNL and INL of the real-number model over every code, against the 0.5 LSB limit of ``transfer_dnl``. Made by ``make plots`` from ``make transfer PARAMETERS=build/model/nominal/parameters.txt``, the model with its nominal parameters.
+   DNL and INL of the real-number model over every code, against the 0.5 LSB limit of ``transfer_dnl``. Made by ``make plots`` from ``make transfer``, the model with the parameters that the model bench fitted at tt.
 
-With the nominal parameters the model is ideal by construction, so the curves show only that the transition search resolves every code to 0.002 LSB. The ``transfer`` bench of the sign-off runs the same search with the bit weights measured through the drivers at each corner.
+The worst DNL is −0.012 LSB and the worst INL +0.015 LSB, with no missing code. The array carries no mismatch in this run, so these are the systematic errors of the measured bit weights. The mid-scale DNL over mismatch is the row ``dnl_midscale``. The ``transfer`` bench of the sign-off runs the same search with the bit weights measured through the drivers at each corner.
 
 .. figure:: temperature_read.png
 
-   Code of the bench sensor from −40 to 85 C at 0 to 6 bar (left), and the error of the pressure recovered from the code with the sensor model at the known temperature (solid) and with the 27 C model (dashed). Made by ``make plots`` from ``make temperature PARAMETERS=build/model/nominal/parameters.txt``.
+   Code of the bench sensor from −40 to 85 C at 0 to 6 bar (left), and the error of the pressure recovered from the code with the sensor model at the known temperature (solid) and with the 27 C model (dashed). Made by ``make plots`` from ``make temperature``, the model with the parameters fitted at tt.
 
-The bench sensor C = Co(θ) + S(θ)·P + NL has TC[Co] = −59 ppm/C and TC[S] = −222 ppm/C. Recovered at the known temperature its pressure is within 3.8 mbar over the whole range, the rounding of the code. Read with the 27 C model it is off by up to 98 mbar at −40 C and 6 bar, so you must compensate the sensor's temperature coefficients. The model holds one set of converter parameters at every temperature, so this plot moves the sensor and not the converter.
+The bench sensor C = Co(θ) + S(θ)·P + NL has TC[Co] = −59 ppm/C and TC[S] = −222 ppm/C. Recovered at the known temperature its pressure is within 4.2 mbar over the whole range, the rounding of the code and the converter's own threshold shift. Read with the 27 C model it is off by up to 99.5 mbar at −40 C and 6 bar, so you must compensate the sensor's temperature coefficients. The model holds one set of converter parameters at every temperature, so this plot moves the sensor and not the converter.
 
 .. figure:: fine_array.png
 

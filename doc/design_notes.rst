@@ -1127,6 +1127,8 @@ Transfer curve
 
 The nominal converter is ideal by construction, so these figures show only that the search finds the transitions to within its resolution.
 
+With the parameters that the model bench fitted at tt (``build/model/tt/parameters.txt``, copied from the ``model`` run at tt of the ``signoff run`` named in Fitting the model), ``make transfer`` gave an LSB of 10.3595 fF between the end transitions, the first transition 0.073 LSB above half an LSB (the shift of −0.061 LSB and the rounding), a worst DNL of −0.0117 LSB at code 875 and a worst INL of +0.0147 LSB at code 401, with no missing code and no drop of the code as C_sens rises. The DNL is the mismatch-free spread of the measured weights: each coarse segment lies within 0.06 fF of the others, 0.006 unit.
+
 Temperature read
 ~~~~~~~~~~~~~~~~
 
@@ -1160,6 +1162,8 @@ Temperature read
      - −0.0887 bar
 
 The largest error is 0.0038 bar, 0.063 % of the 6 bar span, which is the rounding of the code to half a unit over the sensor's slope. Read with the 27 C model it is 0.0980 bar, 1.633 % of the span, at −40 C and 6 bar. The run took 2.0 s of CPU.
+
+With the parameters fitted at tt, ``make temperature`` gave a largest error of 0.0042 bar (0.070 % of the span) at 50 C after the recovery with the sensor model at the known temperature, and 0.0995 bar (1.658 %) at −40 C and 6 bar when read with the 27 C model. The converter's own shift of −0.061 LSB adds to the rounding, and the fine unit of 10.36 fF makes the code coarser than the nominal 10 fF by 3.6 %.
 
 What was not run
 ~~~~~~~~~~~~~~~~

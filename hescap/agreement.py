@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import conversions, margin, measure, model, post
+from . import conversions, margin, model, post
 from .measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
