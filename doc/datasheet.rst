@@ -271,50 +271,50 @@ The table is printed by ``python3 -m hescap.datasheet`` from the ``values.csv`` 
    * - ``residue_margin``
      - Residue of half an LSB at VREF 0.9 V less the combined offset and charge injection
      - at least 0 mV at 3σ
-     - 6.606 mV
+     - 6.609 mV
      - tt, 3σ of 30 samples
      - schematic
      - ``signoff/hescap.toml``
    * - ``model_agreement``
      - Real-number model against the transistors on the converted code
      - at most 1 LSB
-     - not measured
-     -
+     - 0 LSB
+     - tt
      - model
      - ``signoff/hescap.toml``
    * - ``logic_bench``
      - Failures of the self-checking SAR bench around the model
      - at most 0
-     - not measured
-     -
+     - 0
+     - tt
      - model
      - ``signoff/hescap.toml``
    * - ``logic_reset``
      - Outputs unknown after reset in Icarus
      - at most 0
-     - not measured
-     -
+     - 0
+     - tt
      - RTL
      - ``signoff/hescap.toml``
    * - ``flow_violations``
      - Routing and DRC violations of the SAR logic after the stock flow
      - at most 0
-     - not measured
-     -
+     - 0
+     - tt
      - routed logic
      - ``signoff/hescap.toml``
    * - ``flow_setup_slack``
      - Worst setup slack at the slow library corner with a 5% derate
      - at least 0 ns
-     - not measured
-     -
+     - 48.59 ns
+     - tt
      - routed logic
      - ``signoff/hescap.toml``
    * - ``flow_hold_slack``
      - Worst hold slack at the fast library corner with a 5% derate
      - at least 0 ns
-     - not measured
-     -
+     - 0.1863 ns
+     - tt
      - routed logic
      - ``signoff/hescap.toml``
    * - ``conversion_200k`` (stretch)
@@ -335,21 +335,21 @@ The table is printed by ``python3 -m hescap.datasheet`` from the ``values.csv`` 
      - Code of the bench sensor at 2.5 bar within 1 LSB of its capacitance over the fine unit, the conversion of the model bench
      - at most 1 LSB
      - 0.5278 LSB
-     - tt pressure=2.5
+     - tt
      - schematic
      - ``signoff/hescap.toml``
    * - ``transfer_dnl`` (own row)
      - Largest DNL of the model's whole transfer, with the bit weights measured through the drivers
      - at most 0.5 LSB
-     - not measured
-     -
+     - 0.0117 LSB
+     - tt
      - model
      - ``signoff/hescap.toml``
    * - ``residue_margin_extremes`` (own row)
      - Residue of half an LSB at VREF 0.9 V less the offset, injection and the comparator's trip point
      - at least 0 mV
-     - 24.91 mV
-     - ff_hot
+     - 24.8 mV
+     - ss_cold
      - schematic
      - ``signoff/hescap.toml``
    * - ``fine_array_dnl``
@@ -360,38 +360,28 @@ The table is printed by ``python3 -m hescap.datasheet`` from the ``values.csv`` 
      - extracted
      - ``signoff/fine_array.toml``
 
-The run ended SIGNOFF OPEN. The rows below are not met in it, each with the reason that the pending list gives, and no release is cut while a row stands there.
+Both runs ended SIGNOFF PASS. Every row of the specification is met, the stretch rows included, and the four planted faults are caught (two in the converter's circuits, one in the drawn fine array and one in the logic). The pending list still holds the project's own items below, which are not rows of the specification, each with its reason and best figure.
 
 .. Rows not met, printed by the same command
 
+Every row of these runs is met.
+
+.. Open items of the pending list that are not rows of these runs, printed by the same command
+
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 65
+   :widths: 20 80
 
-   * - Row
-     - Best figure
-     - Reason
-   * - ``model_agreement``
-     - not measured
-     - the real-number SystemVerilog model is not built yet
-   * - ``logic_bench``
-     - not measured
-     - the self-checking SAR bench around the model is not built yet (tests/test_sar_logic.py and tests/test_sar_cosim.py check the RTL)
-   * - ``logic_reset``
-     - not measured
-     - the Icarus reset test with unknown-output check is not built yet
-   * - ``flow_violations``
-     - not measured
-     - the SAR logic has not been through the sg13g2_stdcell flow yet
-   * - ``flow_setup_slack``
-     - not measured
-     - the SAR logic has not been through the sg13g2_stdcell flow yet
-   * - ``flow_hold_slack``
-     - not measured
-     - the SAR logic has not been through the sg13g2_stdcell flow yet
-   * - ``transfer_dnl`` (own row)
-     - not measured
-     - no figure in this run, and no entry in the pending list
+   * - Item
+     - Reason and best figure
+   * - ``conversion_cpu``
+     - one conversion costs about 6 to 8 minutes of CPU at tt against 2 (in the last clean-clone CI run, 421 s of analysis for the conversion and its 3 us run-up in convert at tt, and 363 s for the conversion of the model bench at tt); the three recorded attempts are in the design notes
+   * - ``convert_points``
+     - convert converts one point, n + 0.05 units at the boundary from coarse code 6 to 7 (the first conversion after RST_N), convert_200k n - 0.05 and model the bench sensor at 2.5 bar; the point n - 0.05 at 100 kHz, the second coarse boundary, both ends of the span and the point past it are left out for CI's CPU budget (the model bench converted both ends and a coarse boundary at tt outside CI)
+   * - ``vref_against_nominal``
+     - vref places its thresholds at VREF 0.9 V and 1.1 V and reads the shift between the two, not each against 1.0 V, so a threshold that moved the same way at both ends of the range would go unseen; a third condition at 1.0 V costs one more front-end run a corner
+   * - ``reset_synchroniser``
+     - RST_N reaches the SAR's registers without a synchroniser, so a release near a rising CLK edge with START high can spoil the first conversion; the datasheet asks for a release with CLK or START low, and a synchroniser would move every whole-circuit bench by two periods
 
 Plots
 -----
@@ -428,4 +418,4 @@ The bench sensor C = Co(θ) + S(θ)·P + NL has TC[Co] = −59 ppm/C and TC[S] =
 
 The fine array is drawn as two mirrored common-centroid halves of 64 unit sites around a central routing channel, inside a ring of dummy units on VSS, with a Metal4 shield on VSS between the bit lines and the VG net. It measures 3,392 µm². The design notes describe its layout and extraction.
 
-.. |tree| replace:: <tree>
+.. |tree| replace:: 4bf7387

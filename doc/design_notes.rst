@@ -248,7 +248,7 @@ Each failure is kept with its cause and its fix.
 Conversions on transistors
 --------------------------
 
-In the ``signoff run signoff/hescap.toml`` of the latest CI run (schematic with the extracted fine array, gear, reltol 7e-5, trtol 0.5, pivtol 1e-16) every whole-circuit conversion ran to the end at all three corners. ``convert`` converted 812.05 units, in the first conversion after RST_N, to 812, an error of 0.05 LSB, and ``convert_200k`` converted 811.95 units to 812. ``stray`` and ``vref``, which then still converted 812.45 units under each of their two conditions, gave 812 under both, a shift of 0 LSB. They now measure decision thresholds instead (see below). In earlier runs, when ``convert`` still converted 811.95 and 812.05 units, its ss_cold run stopped with "timestep too small" at 155 µs, in its second conversion, until the phase generator's RC stages were sharpened (see the design failures). ``power`` gave 0.256 mW at tt, and the ``pressure`` row converted the bench sensor at 2.5 bar, 367.53 units, to 367. Before the fine array was drawn, ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
+In the ``signoff run signoff/hescap.toml`` of the latest CI run (schematic with the extracted fine array, gear, reltol 7e-5, trtol 0.5, pivtol 1e-16) every whole-circuit conversion ran to the end at all three corners. ``convert`` converted 812.05 units, in the first conversion after RST_N, to 812, an error of 0.05 LSB, and ``convert_200k`` converted 811.95 units to 812. ``stray`` and ``vref``, which then still converted 812.45 units under each of their two conditions, gave 812 under both, a shift of 0 LSB. They now measure decision thresholds instead (see below). In earlier runs, when ``convert`` still converted 811.95 and 812.05 units, its ss_cold run stopped with "timestep too small" at 155 µs, in its second conversion, until the phase generator's RC stages were sharpened (see the design failures). ``power`` gave 0.256 mW at tt, and the row ``pressure_code``, which now reads the conversion of the model bench (see Real-number model), converted the bench sensor at 2.5 bar, 367.53 units, to 367 at tt. Before the fine array was drawn, ``signoff sim signoff/hescap.toml pressure --corner tt --at pressure=2.5`` printed code 378.
 
 Residue margin
 --------------
@@ -798,7 +798,7 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - 30 mismatch samples at ff_hot, ``signoff sim``
      - 5.9 min in all, 11.7 s a run (with one trial bit a window, 46 to 58 s a run at tt and ff_hot and 71 to 110 s at ss_cold in ``signoff run``)
    * - ``pressure``
-     - tt, one conversion after a 10 µs run-up, eight runs at a time
+     - tt, one conversion after a 10 µs run-up, eight runs at a time; run by hand only since the row ``pressure_code`` reads the model bench
      - 303 s
    * - ``stray``
      - four threshold pairs, the condition changed in a reset, after a 3 µs run-up, at tt, ss_cold, ff_hot
@@ -816,8 +816,20 @@ User CPU time of one ``signoff sim`` run on this machine, unless noted.
      - as ``convert``, at 200 kHz
      - 359 s, 355 s, 328 s of analysis (381, 1,039 and 371 s with reltol 1e-4 and the default pivtol)
    * - ``pressure``
-     - one conversion at 2.5 bar at tt, in the latest CI run
+     - one conversion at 2.5 bar at tt, in a CI run before the model bench took over its row; run by hand only since then
      - 339 s of analysis (377 s in the CI run before)
+   * - ``range``
+     - 30 mismatch samples at each of tt, ss_cold and ff_hot with the trial windows merged, in the last clean-clone CI run on two cores
+     - 779 s of run time for the 90 runs, 8.7 s a run
+   * - ``model``
+     - the block runs and the conversion of the bench sensor at 2.5 bar at tt, ss_cold, ff_hot, in the last clean-clone CI run on two cores
+     - 470 s, 498 s, 418 s of run time, of which 363, 378 and 323 s are the conversion's analysis
+   * - ``transfer``
+     - the charge run of the bit weights and the model's whole transfer at tt, ss_cold, ff_hot, as above
+     - 15 to 17 s of run time each
+   * - ``sar_bench``
+     - the self-checking bench around the model in Icarus, as above
+     - about 1 s
    * - ``sar_reset``
      - the Icarus reset test, ``signoff sim`` at tt
      - 1.5 s
@@ -875,6 +887,8 @@ With the fewest conversions that the rows allow (one each in ``convert`` and ``c
 Two more ``bash .ci/run`` on clean clones, after the commits that record these figures, took 33.7 and 36.3 minutes and 179.9 and 203.3 minutes of user CPU with every figure the same, so the same tree varies by about 12 % in CPU time from run to run on this machine. CI thus stays above its budget by 20 to 43 minutes. The added work of this tree (the trip point in ``margin``, ``margin`` at ss_cold and ff_hot, and the ``pressure`` row) costs about 13 minutes, and ``margin`` alone, at 30 samples of two periods and a run-up each, is the largest item.
 
 ``bash .ci/run`` on a clean clone of the tree with those wire loads and with reltol 7e-5 and pivtol 1e-16 took 22.9 minutes on eight cores and 158.3 minutes of user CPU, within the 160 minutes, with SIGNOFF PASS for the fine array and SIGNOFF OPEN for the converter (only the rows listed in signoff/pending open). ngspice's analysis took 1,150 s for ``convert`` (386, 397 and 368 s at tt, ss_cold and ff_hot), 1,042 s for ``convert_200k``, 854 s for ``stray``, 853 s for ``vref``, 387 s for ``power`` and 339 s for ``pressure``, so the ss_cold runs now cost about what the tt runs cost. The margin of 1.7 minutes lies inside the 12 % by which the CPU time of one tree has varied from run to run on this machine, so a rerun may land above 160 minutes, and the model's transistor conversion at each corner and the logic flow, which are still to come, will not fit without a cheaper conversion.
+
+``bash .ci/run`` on a clean clone of 4bf7387, with the model bench, the logic benches, the flow and the merged ``range`` windows in it, run with an empty HOME and pinned to two cores (``taskset -c 0,1``), took 76.8 minutes of wall time and 151.9 minutes of CPU (150.6 user and 1.3 system), within the 120 and 160 minutes. Both sign-off runs ended SIGNOFF PASS, with all 20 items of the converter's spec check and both of its planted faults passed (4,520 s for the spec check and 49 s for the faults), and the fine array's DRC, LVS, extraction, spec check and both of its faults passed. ngspice's analysis took 421, 417 and 357 s for ``convert`` at tt, ss_cold and ff_hot, 347, 365 and 338 s for ``convert_200k``, 295, 301 and 275 s for ``stray``, 272, 276 and 239 s for ``vref``, 331 s for ``power`` and 363, 378 and 323 s for the conversion of ``model``. The 30 ``margin`` runs took 39.8 minutes of run time and the 90 ``range`` runs 13.0 minutes (times from the logs and file times of the run folders). Every figure of the sign-off was the one of the run before, within the digits printed. The estimate of the paragraph before, that the model's conversions and the flow would not fit, did not hold, because in this tree the conversion of the ``pressure`` bench and the margin extremes are folded into the model bench, and the ``range`` windows are merged. The CPU saved by each of these changes alone was not measured. The margin to 160 minutes is 8 minutes, inside the 12 % by which one tree has varied from run to run, so a rerun may still land above the budget.
 
 Real-number model
 -----------------

@@ -127,13 +127,17 @@ def list_table(header, lines, widths):
 
 
 def tables(runs, pending):
-    """The table of every row and the table of the rows not met, in reStructuredText."""
-    rows, unmet = [], []
+    """The table of every row, of the rows not met and of the pending list's own items, in reStructuredText.
+
+    A table with no line is None. The own items are the keys of the pending list that name no row of the runs.
+    """
+    rows, unmet, row_keys = [], [], set()
     for config, values in runs:
         name = pathlib.Path(config).stem
         known = set()
         for row in read_rows(config):
             known.add(row["name"])
+            row_keys.add(f"{name}:spec:{row['name']}")
             result = judge(row, values.get(row["name"], []))
             figure = result["figure"] if result["met"] or not values.get(row["name"]) else \
                 f"{result['figure']} (not met)"
@@ -146,9 +150,11 @@ def tables(runs, pending):
         unknown = sorted(set(values) - known)
         if unknown:
             raise MeasureError(f"the values hold rows that {config} does not: {', '.join(unknown)}")
+    own = [[f"``{key}``", reason] for key, reason in pending.items() if key not in row_keys]
     header = ["Row", "Requirement", "Limit", "Figure", "Worst corner", "View", "Run"]
     return (list_table(header, rows, (14, 30, 12, 12, 12, 8, 12)),
-            list_table(["Row", "Best figure", "Reason"], unmet, (20, 15, 65)))
+            list_table(["Row", "Best figure", "Reason"], unmet, (20, 15, 65)) if unmet else None,
+            list_table(["Item", "Reason and best figure"], own, (20, 80)) if own else None)
 
 
 def main(argv=None):
@@ -165,7 +171,7 @@ def main(argv=None):
             values = read_values(path)
             print(f"read {path}: {sum(map(len, values.values()))} values of {len(values)} rows", file=sys.stderr)
             runs.append((config, values))
-        rows, unmet = tables(runs, pending)
+        rows, unmet, own = tables(runs, pending)
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -175,7 +181,9 @@ def main(argv=None):
     print(f".. Rows of the sign-off, printed by ``{command}``\n")
     print(rows)
     print(".. Rows not met, printed by the same command\n")
-    print(unmet, end="")
+    print(unmet or "Every row of these runs is met.\n")
+    print(".. Open items of the pending list that are not rows of these runs, printed by the same command\n")
+    print(own or "The pending list holds no other item.\n", end="")
     return 0
 
 

@@ -79,8 +79,8 @@ def cells(table):
 
 def test_the_table_of_a_known_run(tmp_path):
     config, values = write_run(tmp_path)
-    rows, unmet = datasheet.tables([(str(config), datasheet.read_values(values))],
-                                   datasheet.read_pending(tmp_path / "pending"))
+    rows, unmet, own = datasheet.tables([(str(config), datasheet.read_values(values))],
+                                        datasheet.read_pending(tmp_path / "pending"))
     table = {row[0]: row for row in cells(rows)}
     assert table["``dnl_midscale``"][2:6] == ["−0.5 to 0.5 LSB at 3σ", "0.13 LSB", "tt, 3σ of 30 samples",
                                                "extracted"]
@@ -88,12 +88,13 @@ def test_the_table_of_a_known_run(tmp_path):
     assert table["``model_agreement``"][3:6] == ["not measured", "", "model"]
     assert table["``power`` (own row)"][2:5] == ["at most 0.55 mW", "0.2565 mW", "tt"]
     assert cells(unmet)[1:] == [["``model_agreement``", "not measured", "the model is not built"]]
+    assert cells(own)[1:] == [["``conversion_cpu``", "one conversion costs 6 minutes"]]
 
 
 def test_the_worst_value_in_both_orders(tmp_path):
     for low, high, worst in ((-0.3, 0.2, "−0.3 LSB"), (-0.2, 0.3, "0.3 LSB"), (0.3, -0.2, "0.3 LSB")):
         config, values = write_run(tmp_path, low=low, high=high, cold=82.0)
-        rows, _ = datasheet.tables([(str(config), datasheet.read_values(values))], {})
+        rows, _, _ = datasheet.tables([(str(config), datasheet.read_values(values))], {})
         table = {row[0]: row for row in cells(rows)}
         assert table["``dnl_midscale``"][3] == worst
         assert table["``pm_differential``"][3:5] == ["82°", "ss_cold"]
@@ -101,11 +102,22 @@ def test_the_worst_value_in_both_orders(tmp_path):
 
 def test_a_missed_row_is_listed_with_its_figure(tmp_path):
     config, values = write_run(tmp_path, high=0.61, power=0.6)
-    rows, unmet = datasheet.tables([(str(config), datasheet.read_values(values))], {})
+    rows, unmet, own = datasheet.tables([(str(config), datasheet.read_values(values))], {})
+    assert own is None
     assert {row[0]: row for row in cells(rows)}["``dnl_midscale``"][3] == "0.61 LSB (not met)"
     assert [row[:2] for row in cells(unmet)[1:]] == [["``dnl_midscale``", "0.61 LSB"],
                                                      ["``model_agreement``", "not measured"],
                                                      ["``power`` (own row)", "0.6 mW"]]
+
+
+def test_a_run_with_every_row_met(tmp_path, capsys):
+    config, values = write_run(tmp_path)
+    (tmp_path / "pending").write_text(PENDING.replace("hescap:spec:model_agreement", "hescap:spec:power"))
+    values.write_text(values.read_text() + "model_agreement,tt,0.0,LSB,schematic\n")
+    assert datasheet.main(["--run", str(config), str(values), "--pending", str(tmp_path / "pending")]) == 0
+    printed = capsys.readouterr().out
+    assert "Every row of these runs is met." in printed
+    assert "``conversion_cpu``" in printed and "``hescap:spec:power``" not in printed
 
 
 @pytest.mark.parametrize("old, new, message", [
