@@ -181,7 +181,7 @@ Every figure in the table below comes from the ``signoff run signoff/hescap.toml
 - extracted: the drawn and extracted fine array alone.
 - model: the real-number SystemVerilog model of the converter, with its parameters fitted from block simulations at the same corner.
 
-A stretch row is printed and gates nothing. The code noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The whole-circuit rows (``conversion_typical``, ``code_error``, ``conversion_200k``) convert one point at each corner, 812.05 units at 100 kHz and 811.95 units at 200 kHz on either side of the coarse boundary at code 812, because a conversion on transistors costs several minutes of CPU. The threshold rows (``stray_shift``, ``vref_shift``) place a fine threshold near the top of the span and the coarse threshold at 811/812 from the residues of the front end, and take the larger shift of the two. The power at tt is 0.2565 mW, of which 0.2543 mW is drawn from AVDD (77.0 µA).
+A stretch row is printed and gates nothing. The code noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. It is taken at a 4.6 pF sensor with 10 pF of stray on each terminal, and it grows with the capacitance on VG. The whole-circuit rows (``conversion_typical``, ``code_error``, ``conversion_200k``) convert one point at each corner, 812.05 units at 100 kHz and 811.95 units at 200 kHz on either side of the coarse boundary at code 812, because a conversion on transistors costs several minutes of CPU. The threshold rows (``stray_shift``, ``vref_shift``) place a fine threshold near the top of the span and the coarse threshold at 811/812 from the residues of the front end, and take the larger shift of the two. The power at tt is 0.2565 mW, of which 0.2543 mW is drawn from AVDD (77.0 µA).
 
 The table is printed by ``python3 -m hescap.datasheet`` from the ``values.csv`` of each run, its configuration and the pending list.
 
