@@ -375,7 +375,9 @@ Every row of these runs is met.
    * - Item
      - Reason and best figure
    * - ``conversion_cpu``
-     - one conversion costs about 6 to 8 minutes of CPU at tt against 2 (in the last clean-clone CI run, 421 s of analysis for the conversion and its 3 us run-up in convert at tt, and 363 s for the conversion of the model bench at tt); the three recorded attempts are in the design notes
+     - one conversion costs about 6 to 8 minutes of CPU at tt against 2 (in the clean-clone CI run of e89fd03, 413 s of analysis for the conversion and its 3 us run-up in convert at tt, and 424 s for the conversion of the model bench at tt); the three recorded attempts are in the design notes
+   * - ``ci_cpu``
+     - bash .ci/run on a clean clone of e89fd03, pinned to two cores, spent 182.7 minutes of user CPU in its children against 160 (93.0 minutes of wall time against 120); the run before it, of the same circuits and benches, spent 150.6, so one tree varies by about 20 % from run to run on this machine, and CI stays within its budget only once a conversion is cheaper (see conversion_cpu)
    * - ``convert_points``
      - convert converts one point, n + 0.05 units at the boundary from coarse code 6 to 7 (the first conversion after RST_N), convert_200k n - 0.05 and model the bench sensor at 2.5 bar; the point n - 0.05 at 100 kHz, the second coarse boundary, both ends of the span and the point past it are left out for CI's CPU budget (the model bench converted both ends and a coarse boundary at tt outside CI)
    * - ``vref_against_nominal``

@@ -890,6 +890,8 @@ Two more ``bash .ci/run`` on clean clones, after the commits that record these f
 
 ``bash .ci/run`` on a clean clone of 4bf7387, with the model bench, the logic benches, the flow and the merged ``range`` windows in it, run with an empty HOME and pinned to two cores (``taskset -c 0,1``), took 76.8 minutes of wall time and 151.9 minutes of CPU (150.6 user and 1.3 system), within the 120 and 160 minutes. Both sign-off runs ended SIGNOFF PASS, with all 20 items of the converter's spec check and both of its planted faults passed (4,520 s for the spec check and 49 s for the faults), and the fine array's DRC, LVS, extraction, spec check and both of its faults passed. ngspice's analysis took 421, 417 and 357 s for ``convert`` at tt, ss_cold and ff_hot, 347, 365 and 338 s for ``convert_200k``, 295, 301 and 275 s for ``stray``, 272, 276 and 239 s for ``vref``, 331 s for ``power`` and 363, 378 and 323 s for the conversion of ``model``. The 30 ``margin`` runs took 39.8 minutes of run time and the 90 ``range`` runs 13.0 minutes (times from the logs and file times of the run folders). Every figure of the sign-off was the one of the run before, within the digits printed. The estimate of the paragraph before, that the model's conversions and the flow would not fit, did not hold, because in this tree the conversion of the ``pressure`` bench and the margin extremes are folded into the model bench, and the ``range`` windows are merged. The CPU saved by each of these changes alone was not measured. The margin to 160 minutes is 8 minutes, inside the 12 % by which one tree has varied from run to run, so a rerun may still land above the budget.
 
+``bash .ci/run`` on a clean clone of e89fd03, which differs from 4bf7387 only in the documents, the text of the pending list and the printer of the datasheet's tables, none of which a simulation reads, run the same way, took 93.0 minutes of wall time and 182.7 minutes of user CPU (1.6 system), above the 160 minutes, with SIGNOFF PASS for both configurations and the same figures within the digits printed. Its spec check took 5,472 s. ngspice's analysis took 413, 414 and 407 s for ``convert`` at tt, ss_cold and ff_hot, 388, 377 and 330 s for ``convert_200k`` and 424, 441 and 356 s for the conversion of ``model``. The same tree has now varied by about 20 % in CPU time, and ``signoff/pending`` lists the overrun.
+
 Real-number model
 -----------------
 
